@@ -1,0 +1,59 @@
+CELLS := PGEN_DE DFFCD_1 DFFEPDCO_1 INV_1 TAP
+BUILD := $(CURDIR)/build
+MAGIC := magic -dnull -noconsole -rcfile $(CURDIR)/tech/flick.magicrc
+export PDK := ihp-sg13g2
+
+TECH := tech/flick.magicrc tech/template.tcl tech/devices.tcl
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all cells extract signoff test tests clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: signoff
+
+cells:
+	@start=$$(date +%s); $(MAKE) --no-print-directory layouts && \
+	echo "step cells: $$(( $$(date +%s) - start )) s"
+
+layouts: $(GDS) $(BUILD)/gds/TEMPLATE_PROBE.gds $(BUILD)/lef/flick_site.lef
+
+# one run folder a cell, so parallel jobs never share one
+$(GDS): $(BUILD)/gds/%.gds: cells/$$*/$$*.tcl $(TECH)
+	@rm -rf $(BUILD)/cells/$* && mkdir -p $(BUILD)/cells/$* $(BUILD)/gds $(BUILD)/lef
+	@cd $(BUILD)/cells/$* && FLICK_GDS=$(BUILD)/gds FLICK_LEF=$(BUILD)/lef \
+	  $(MAGIC) $(CURDIR)/cells/$*/$*.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^layout written: $*$$" $(BUILD)/cells/$*/magic.log || { tail -20 $(BUILD)/cells/$*/magic.log; exit 1; }
+	@echo "layout $*"
+
+$(BUILD)/gds/TEMPLATE_PROBE.gds: tech/template_probe.tcl $(TECH)
+	@rm -rf $(BUILD)/cells/TEMPLATE_PROBE && mkdir -p $(BUILD)/cells/TEMPLATE_PROBE $(BUILD)/gds
+	@cd $(BUILD)/cells/TEMPLATE_PROBE && FLICK_GDS=$(BUILD)/gds \
+	  $(MAGIC) $(CURDIR)/tech/template_probe.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "^layout written: TEMPLATE_PROBE$$" $(BUILD)/cells/TEMPLATE_PROBE/magic.log || { tail -20 $(BUILD)/cells/TEMPLATE_PROBE/magic.log; exit 1; }
+	@echo "layout TEMPLATE_PROBE"
+
+$(BUILD)/lef/flick_site.lef: tech/site_lef.tcl tech/template.tcl
+	@mkdir -p $(BUILD)/lef
+	tclsh tech/site_lef.tcl $@
+
+extract: cells
+	@start=$$(date +%s); signoff extract signoff/flick.toml && \
+	echo "step extract: $$(( $$(date +%s) - start )) s"
+
+# the template probe is signed off for drc alone, in its own configuration
+signoff: extract
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/template.toml --only drc || status=1; \
+	signoff run signoff/flick.toml || status=1; \
+	echo "step signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+tests:
+	@start=$$(date +%s); tclsh tests/all.tcl && \
+	echo "step tests: $$(( $$(date +%s) - start )) s"
+
+test: tests
+	$(MAKE) --no-print-directory all
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+set wn 0.50
+set wp 0.74
+
+devices::begin INV_1 3
+
+set gate 0.925
+set source 0.67
+set drain 1.18
+set nlow $template::nmos_bottom
+set phigh $template::pmos_top
+
+# devices
+devices::strip ndiff 0.52 1.33 $nlow [expr {$nlow + $wn}]
+devices::strip pdiff 0.52 1.33 [expr {$phigh - $wp}] $phigh
+devices::gate $gate [expr {$nlow - 0.18}] [expr {$phigh + 0.18}]
+
+# source ties to the rails
+set ns [devices::contacts ndc $source $nlow [expr {$nlow + $wn}]]
+devices::metal [expr {$source - 0.08}] 0 [expr {$source + 0.08}] [lindex $ns 1]
+set ps [devices::contacts pdc $source [expr {$phigh - $wp}] $phigh]
+devices::metal [expr {$source - 0.08}] [lindex $ps 0] [expr {$source + 0.08}] $template::height
+
+# output
+devices::contacts ndc $drain $nlow [expr {$nlow + $wn}]
+devices::contacts pdc $drain [expr {$phigh - $wp}] $phigh
+devices::pin Y output [expr {$drain - 0.145}] 0.42 [expr {$drain + 0.145}] 2.94
+
+# input
+devices::poly 0.43 1.53 [expr {$gate + 0.065}] 1.83
+devices::poly_contact 0.58 1.68
+devices::pin A input 0.435 1.26 0.725 2.10
+
+devices::finish

@@ -1,0 +1,2 @@
+.subckt TAP VDD VSS
+.ends
