@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 TECH := tech/flick.magicrc tech/template.tcl tech/devices.tcl
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cells extract signoff test tests clean
+.PHONY: all cells layouts extract signoff test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -14,6 +14,7 @@ all: signoff
 
 cells:
 	@start=$$(date +%s); $(MAKE) --no-print-directory layouts && \
+	tclsh tech/pin_access.tcl $(CELLS:%=$(BUILD)/lef/%.lef) && \
 	echo "step cells: $$(( $$(date +%s) - start )) s"
 
 layouts: $(GDS) $(BUILD)/gds/TEMPLATE_PROBE.gds $(BUILD)/lef/flick_site.lef

@@ -23,11 +23,11 @@ devices::metal [expr {$source - 0.08}] [lindex $ps 0] [expr {$source + 0.08}] $t
 # output
 devices::contacts ndc $drain $nlow [expr {$nlow + $wn}]
 devices::contacts pdc $drain [expr {$phigh - $wp}] $phigh
-devices::pin Y output [expr {$drain - 0.145}] 0.42 [expr {$drain + 0.145}] 2.94
+devices::pin Y output [expr {$drain - 0.145}] 0.315 [expr {$drain + 0.145}] 3.045
 
 # input
-devices::poly 0.43 1.53 [expr {$gate + 0.065}] 1.83
-devices::poly_contact 0.58 1.68
-devices::pin A input 0.435 1.26 0.725 2.10
+devices::poly 0.15 1.53 [expr {$gate + 0.065}] 1.83
+devices::poly_contact 0.30 1.68 vertical
+devices::pin A input 0.095 0.735 0.385 2.625
 
 devices::finish

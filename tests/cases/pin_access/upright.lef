@@ -1,0 +1,22 @@
+VERSION 5.7 ;
+MACRO upright
+  CLASS CORE ;
+  SIZE 1.440 BY 3.360 ;
+  SITE FlickSite ;
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.230 1.440 3.490 ;
+    END
+  END VDD
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.535 0.825 1.825 ;
+    END
+  END A
+END upright
+END LIBRARY

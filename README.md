@@ -1,0 +1,40 @@
+# Flick
+
+Flick is a cell library for IHP SG13G2 with pulsed, low-clock-power flip-flops on an 8-track row of 3.36 um. The storage cells are the conditional discharge flip-flop (DFFCD_1) and the explicit-pulsed ep-DCO (DFFEPDCO_1) of "High-Performance and Low-Power Conditional Discharge Flip-Flop" (Sections III and IV). A storage cell has a pulse input P in place of a clock, and one pulse generator (PGEN_DE) drives the P pins of up to four storage bits. The library also carries the minimum inverter (INV_1) and the well tie (TAP).
+
+## Cells
+
+| cell | function | pins |
+| --- | --- | --- |
+| PGEN_DE | one pulse on P after each edge of CLK | CLK, P |
+| DFFCD_1 | conditional discharge flip-flop, captures D while P is high | D, P, Q |
+| DFFEPDCO_1 | ep-DCO, captures D while P is high | D, P, Q |
+| INV_1 | minimum inverter, the FO14 load unit | A, Y |
+| TAP | NWell tie to VDD and substrate tie to VSS | none |
+
+Every cell has VDD and VSS on its Metal1 rails. Cells are tapless, so TAP must be placed at both ends of every row and at most every 36 um between.
+
+## Row
+
+The row geometry is kept in tech/template.tcl, and every layout script and the LEF writer read it from there.
+
+| quantity | value |
+| --- | --- |
+| row height | 3.36 um, 8 tracks of 0.42 um |
+| site | FlickSite, 0.48 by 3.36 um |
+| Metal1 rails | 0.26 um, centred on the cell edges |
+| pin tracks | y = 0.42 k (k = 1 to 7), reached by Via1 from Metal2 tracks at x = 0.24 + 0.48 n |
+| NWell | from y = 1.60 um to 0.31 um above the top edge |
+
+## Building and sign-off
+
+The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl, GNU make and the sign-off command `signoff`, which judges what the project builds.
+
+| command | what it does |
+| --- | --- |
+| `make` | draws every cell with Magic, writes GDS and LEF under build/, extracts the netlists and runs `signoff run signoff/flick.toml` |
+| `make test` | runs the project's own tests, then `make` |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items that are not met yet are listed in signoff/pending with their reasons, and CI prints that list. The template probe (TEMPLATE_PROBE) is signed off for DRC alone in signoff/template.toml.
+
+The files signoff/flick.limits.toml and spec/monte_carlo.tcl hold the locked specification and must not be edited here.
