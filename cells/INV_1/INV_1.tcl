@@ -1,12 +1,12 @@
-set wn 0.50
-set wp 0.74
+set wn 0.30
+set wp 0.45
 
 devices::begin INV_1 3
 
 set gate 0.925
 set source 0.67
 set drain 1.18
-set nlow $template::nmos_bottom
+set nlow 0.34
 set phigh $template::pmos_top
 
 # devices
