@@ -29,8 +29,8 @@ namespace eval template {
     variable ptap_bottom 0.185
     variable ptap_top 0.62
     variable ptap_inset 0.185
-    variable ntap_bottom 2.68
-    variable ntap_top 3.25
+    variable ntap_bottom 2.30
+    variable ntap_top 2.85
     variable ntap_clearance 0.10
 
     # via1 landing
@@ -151,8 +151,9 @@ proc template::ties {x0} {
     paint_box metal1 $cx1 0 $cx2 [expr {$py + 0.13}]
     paint_box metal1 $cx1 [expr {$ny - 0.13}] $cx2 $height
 
+    # the hole stays closed above, so that taps of flipped rows can sit at any offset
     return [list [expr {$nx1 - $ntap_clearance}] [expr {$ntap_bottom - $ntap_clearance}] \
-                 [expr {$nx2 + $ntap_clearance}] $height]
+                 [expr {$nx2 + $ntap_clearance}] [expr {$ntap_top + $ntap_clearance}]]
 }
 
 # the test cell of the template: rails, a Via1 landing on every pin track, a tap

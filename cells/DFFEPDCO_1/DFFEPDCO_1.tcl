@@ -1,0 +1,186 @@
+devices::begin DFFEPDCO_1 16
+
+# contact cut of the given type centred at (x, y)
+proc cut {type x y} {
+    devices::paint_box $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# column of diffusion cuts at x, one a centre in the list
+proc cuts {type x centres} {
+    foreach y $centres {
+        cut $type $x $y
+    }
+}
+
+# poly pad with its cut, centred at (x, y)
+proc pad {x y} {
+    devices::poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    cut pc $x $y
+}
+
+proc wire {x1 y1 x2 y2} {
+    devices::metal $x1 $y1 $x2 $y2
+}
+
+# vertical wire 0.16 wide centred on x
+proc column {x y1 y2} {
+    devices::metal [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+set top $template::height
+
+# diffusion heights
+set keeper_n {0.31 0.61}
+set input_n {0.31 1.21}
+set output_n {0.38 1.28}
+set keeper_p {2.76 3.06}
+set full_p {1.91 3.06}
+
+# gate and contact columns, left to right
+set xb 0.27
+set gate_xn5 0.525
+set source_x 0.78
+set gate_xn6 1.27
+set x_left 1.79
+set gate_pl 2.045
+set precharge_source 2.30
+set gate_dl 2.355
+set source_d 2.61
+set gate_dr 2.865
+set gate_pr 3.175
+set x_right 3.43
+set vss_left 3.94
+set gate_pa 4.195
+set gate_xa 4.505
+set q_x 4.76
+set gate_xb 5.015
+set gate_pb 5.325
+set vss_right 5.58
+set vdd_left 4.25
+set vdd_right 5.27
+set q_keeper 6.09
+set gate_xn8 6.48
+set source_q 6.90
+set gate_xn7 7.155
+set qb 7.41
+
+# each tall strip starts 0.07 clear of the long gate beside it, which puts that gate 0.14 from its contact
+
+# nmos diffusion: x keeper joined to the input stack, output stack, q keeper
+devices::strip ndiff 0.12 1.64 {*}$keeper_n
+devices::strip ndiff 1.64 3.58 {*}$input_n
+devices::strip ndiff 3.79 5.73 {*}$output_n
+devices::strip ndiff 5.94 7.56 {*}$keeper_n
+
+# pmos diffusion: x keeper with precharge, output pull-up, q keeper
+devices::strip pdiff 0.12 2.45 {*}$keeper_p
+devices::strip pdiff 4.10 5.42 {*}$full_p
+devices::strip pdiff 5.94 6.75 {*}$keeper_p
+devices::strip pdiff 6.75 7.56 {*}$full_p
+
+# gates through both rows
+devices::gate $gate_xn5 0.13 3.24
+devices::gate $gate_xn6 0.13 3.24 0.60
+devices::gate $gate_pl 0.13 3.24
+devices::gate $gate_xa 0.20 3.26
+devices::gate $gate_xb 0.20 3.26
+devices::gate $gate_xn8 0.13 3.24 0.40
+devices::gate $gate_xn7 0.13 3.24
+
+# gates of the nmos row alone
+devices::gate $gate_dl 0.13 1.58
+devices::gate $gate_dr 0.13 1.58
+devices::gate $gate_pr 0.13 1.89
+devices::gate $gate_pa 0.20 1.65
+devices::gate $gate_pb 0.20 1.65
+
+# diffusion contacts
+set cuts_input {0.59 0.93}
+set cuts_output {0.66 1.00}
+set cuts_full {2.145 2.485 2.825}
+cuts ndc $xb 0.46
+cuts ndc $source_x 0.46
+cuts ndc $x_left $cuts_input
+cuts ndc $source_d $cuts_input
+cuts ndc $x_right $cuts_input
+cuts ndc $vss_left $cuts_output
+cuts ndc $q_x {0.785 1.125}
+cuts ndc $vss_right $cuts_output
+cuts ndc $q_keeper 0.46
+cuts ndc $source_q 0.46
+cuts ndc $qb 0.46
+cuts pdc $xb 2.91
+cuts pdc $source_x 2.91
+cuts pdc $x_left 2.91
+cuts pdc $precharge_source 2.91
+cuts pdc $vdd_left $cuts_full
+cuts pdc $q_x $cuts_full
+cuts pdc $vdd_right {2.23 2.57 2.91}
+cuts pdc $q_keeper 2.91
+cuts pdc $source_q $cuts_full
+cuts pdc $qb $cuts_full
+
+# rails
+column $source_x 0 0.59
+column $source_d 0 1.06
+column $vss_left 0 1.13
+column $vss_right 0 1.13
+column $source_q 0 0.59
+column $source_x 2.78 $top
+column $precharge_source 2.78 $top
+column $vdd_left 2.015 $top
+column $vdd_right 2.10 $top
+column $source_q 2.015 $top
+
+# XB
+column $xb 0.33 3.04
+wire $xb 2.43 1.40 2.59
+pad $gate_xn6 2.51
+
+# X
+column $x_left 0.46 3.04
+column $x_right 0.46 2.59
+wire 0.54 0.80 0.75 1.06
+wire 0.54 0.85 $x_left 1.01
+pad 0.62 0.93
+wire $x_left 2.43 3.91 2.59
+pad 3.78 2.51
+
+# X to the output stack over the top of the pull-up
+devices::poly 3.715 2.36 3.845 3.26
+devices::poly 3.715 3.13 [expr {$gate_xb + 0.065}] 3.26
+devices::poly [expr {$gate_xa - 0.065}] 1.45 [expr {$gate_xb + 0.065}] 1.58
+
+# D
+devices::poly 2.29 1.28 2.93 1.58
+cut pc $source_d 1.43
+
+# P from the input stack to the output stack
+devices::poly [expr {$gate_pl - 0.065}] 1.76 4.00 1.89
+devices::poly 3.87 1.35 4.00 1.89
+pad 4.11 1.50
+pad 5.41 1.50
+wire 3.98 1.42 4.43 1.58
+wire 4.27 0.31 4.43 1.58
+wire 5.09 0.31 5.25 1.58
+wire 5.09 1.42 5.54 1.58
+
+# Q
+wire 4.63 0.705 4.89 1.205
+column $q_x 0.705 2.955
+wire 4.68 1.76 $q_keeper 1.92
+wire $q_keeper 0.85 7.15 1.01
+wire 6.94 0.80 7.15 1.06
+pad 7.07 0.93
+
+# QB
+column $qb 0.33 2.955
+pad $gate_xn8 1.48
+wire 6.35 1.40 $qb 1.56
+
+# pins
+devices::pin D input 2.495 1.30 2.785 2.245
+devices::pin P input 4.27 0.31 5.25 0.525 clock
+devices::pin Q output 5.895 0.33 6.17 3.04
+
+devices::finish
