@@ -1,4 +1,5 @@
 namespace eval devices {
+    namespace export cut cuts pad column upright_via jumper
     variable contact 0.16
     variable contact_pitch 0.34
     variable contact_to_gate 0.11
@@ -127,4 +128,52 @@ proc devices::pin {name direction x1 y1 x2 y2 {use signal}} {
     port make
     port class $direction
     port use $use
+}
+
+# contact cut of the given type centred at (x, y), without metal
+proc devices::cut {type x y} {
+    variable contact
+    set half [expr {$contact / 2.0}]
+    paint_box $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# column of cuts at x, one at each centre in the list
+proc devices::cuts {type x centres} {
+    foreach y $centres {
+        cut $type $x $y
+    }
+}
+
+# poly pad with its cut centred at (x, y), without metal
+proc devices::pad {x y} {
+    variable contact
+    variable enclosure
+    set half [expr {$contact / 2.0 + $enclosure}]
+    poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    cut pc $x $y
+}
+
+# vertical Metal1 wire 0.16 wide centred on x
+proc devices::column {x y1 y2} {
+    metal [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+# Via1 with an upright Metal1 landing, 0.21 wide and 0.29 tall
+proc devices::upright_via {x y} {
+    set half [expr {$template::via_size / 2.0}]
+    set long [expr {$template::landing_long / 2.0}]
+    set short [expr {$template::landing_short / 2.0}]
+    metal [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal2 run 0.20 wide between two via centres, horizontal or vertical
+proc devices::jumper {x1 y1 x2 y2} {
+    set end [expr {$template::landing_long / 2.0}]
+    set half [expr {$template::via_size / 2.0}]
+    if {$y1 == $y2} {
+        metal2 [expr {min($x1, $x2) - $end}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $end}] [expr {$y1 + $half}]
+    } else {
+        metal2 [expr {$x1 - $half}] [expr {min($y1, $y2) - $end}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $end}]
+    }
 }

@@ -1,52 +1,5 @@
 devices::begin DFFCD_1 17
-
-# contact cut of the given type centred at (x, y)
-proc cut {type x y} {
-    devices::paint_box $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# column of cuts, one at each centre in the list
-proc cuts {type x centres} {
-    foreach y $centres {
-        cut $type $x $y
-    }
-}
-
-# poly pad with its cut centred at (x, y)
-proc pad {x y} {
-    devices::poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    cut pc $x $y
-}
-
-proc wire {x1 y1 x2 y2} {
-    devices::metal $x1 $y1 $x2 $y2
-}
-
-# vertical wire 0.16 wide centred on x
-proc column {x y1 y2} {
-    devices::metal [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-}
-
-# vertical poly centred on x
-proc stem {x y1 y2 {length 0.13}} {
-    devices::gate $x $y1 $y2 $length
-}
-
-# via1 with an upright Metal1 landing, 0.21 wide and 0.29 tall
-proc upright_via {x y} {
-    devices::metal [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-    devices::paint_box via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
-# Metal2 run 0.20 wide between two via centres, horizontal or vertical
-proc jumper {x1 y1 x2 y2} {
-    set end 0.145
-    if {$y1 == $y2} {
-        devices::metal2 [expr {min($x1, $x2) - $end}] [expr {$y1 - 0.10}] [expr {max($x1, $x2) + $end}] [expr {$y1 + 0.10}]
-    } else {
-        devices::metal2 [expr {$x1 - 0.10}] [expr {min($y1, $y2) - $end}] [expr {$x1 + 0.10}] [expr {max($y1, $y2) + $end}]
-    }
-}
+namespace import devices::cut devices::cuts devices::pad devices::column devices::upright_via devices::jumper
 
 set top $template::height
 
@@ -121,55 +74,55 @@ devices::strip pdiff 6.975 8.055 2.76 3.06
 
 # discharge stack, with the QB pair joined under the ground rail
 foreach x [list $gate_n1a $gate_n3a $gate_n3b $gate_n1b] {
-    stem $x 0.13 1.39
+    devices::gate $x 0.13 1.39
 }
-stem $gate_n5a 0.13 1.43
-stem $gate_n5b 0.13 0.94
+devices::gate $gate_n5a 0.13 1.43
+devices::gate $gate_n5b 0.13 0.94
 devices::poly 1.71 0.11 2.35 0.24
 pad 1.74 1.43
 
 # P of the stack joined over it, and on up to the precharge gate
-stem $gate_n3a 1.39 1.89
-stem $gate_n3b 1.39 1.89
+devices::gate $gate_n3a 1.39 1.89
+devices::gate $gate_n3b 1.39 1.89
 devices::poly 1.28 1.76 2.84 1.89
-stem $gate_p1 1.76 2.73 0.40
+devices::gate $gate_p1 1.76 2.73 0.40
 pad 2.80 1.43
 
 # D of the stack, and the data inverter
 pad 0.92 1.43
 devices::poly 3.13 1.28 3.83 1.41
-stem $gate_d 0.13 2.73
+devices::gate $gate_d 0.13 2.73
 pad 3.68 2.77
 
 # x keeper, and X over the top of the pull-up
-stem $gate_n2 0.13 3.26
-stem $gate_p4 2.07 2.73 0.40
+devices::gate $gate_n2 0.13 3.26
+devices::gate $gate_p4 2.07 2.73 0.40
 pad 1.53 2.80
 devices::poly 1.93 2.82 2.23 3.26
 cut pc $x_p 2.97
 devices::poly [expr {$gate_n2 - 0.065}] 3.13 [expr {$gate_p2b + 0.065}] 3.26
-stem $gate_p2a 1.73 3.26
-stem $gate_p2b 1.73 3.26
+devices::gate $gate_p2a 1.73 3.26
+devices::gate $gate_p2b 1.73 3.26
 
 # output keeper, with Q taken over the top of its pull-up
-stem $gate_n10 0.73 1.39 0.40
+devices::gate $gate_n10 0.73 1.39 0.40
 pad 5.10 1.43
-stem $gate_q 0.73 3.24
+devices::gate $gate_q 0.73 3.24
 devices::poly [expr {$gate_q - 0.065}] 3.13 6.345 3.26
 devices::poly 6.045 2.77 6.345 3.26
 cut pc 6.195 2.92
-stem $gate_p7 2.30 3.24 0.40
+devices::gate $gate_p7 2.30 3.24 0.40
 pad $gate_p7 2.45
 
 # output pull-down, with Y brought from the data inverter under the ground rail
 foreach x [list $gate_n6a $gate_n7a $gate_n7b $gate_n6b] {
-    stem $x 0.13 1.39
+    devices::gate $x 0.13 1.39
 }
 devices::poly 6.765 0.11 7.405 0.24
 devices::poly 6.765 1.28 7.405 1.58
 cut pc $vss_d 1.43
-stem $gate_n6a 1.39 1.89
-stem $gate_n6b 1.39 1.89
+devices::gate $gate_n6a 1.39 1.89
+devices::gate $gate_n6b 1.39 1.89
 devices::poly [expr {$gate_n6a - 0.065}] 1.76 [expr {$gate_n6b + 0.065}] 1.89
 devices::poly 4.24 0.11 4.54 0.55
 cut pc 4.39 0.40
@@ -205,7 +158,7 @@ cuts pdc $q_right $row_top
 # ground
 column $vss_a 0 0.59
 column $vss_b 0 1.06
-wire [expr {$vss_c - 0.13}] 0.98 [expr {$vss_c + 0.13}] 1.14
+devices::metal [expr {$vss_c - 0.13}] 0.98 [expr {$vss_c + 0.13}] 1.14
 column $vss_c 0 1.14
 column $vss_d 0 0.59
 
@@ -215,26 +168,26 @@ column $vdd_a 2.27 $top
 column $vdd_b 2.27 $top
 column $vdd_c 2.19 $top
 foreach x [list $vdd_d $vdd_e] {
-    wire [expr {$x - 0.13}] 2.83 [expr {$x + 0.13}] $top
+    devices::metal [expr {$x - 0.13}] 2.83 [expr {$x + 0.13}] $top
 }
 
 # XB
 column $xb 0.33 2.09
-wire 0.19 1.93 1.61 2.09
-wire 1.45 1.93 1.61 2.93
+devices::metal 0.19 1.93 1.61 2.09
+devices::metal 1.45 1.93 1.61 2.93
 column 0.78 1.93 3.04
 
 # X
-wire 1.95 0.33 2.16 1.00
-wire 2.00 0.33 2.16 2.48
-wire 1.95 2.32 2.21 2.48
-wire 2.00 2.32 2.16 3.05
-wire 1.95 2.89 2.21 3.05
+devices::metal 1.95 0.33 2.16 1.00
+devices::metal 2.00 0.33 2.16 2.48
+devices::metal 1.95 2.32 2.21 2.48
+devices::metal 2.00 2.32 2.16 3.05
+devices::metal 1.95 2.89 2.21 3.05
 
 # D, with its two halves joined on Metal2 over the stack
 column 0.92 1.35 1.51
 upright_via 0.92 1.47
-wire 0.575 1.155 1.00 1.51
+devices::metal 0.575 1.155 1.00 1.51
 devices::via1 3.60 2.94
 jumper 0.92 1.47 0.92 2.77
 jumper 0.92 2.77 3.60 2.77
@@ -243,28 +196,28 @@ devices::pin D input 3.455 2.64 3.76 3.045
 
 # Y
 column $y_node 0.33 1.76
-wire 3.43 1.60 4.10 1.76
+devices::metal 3.43 1.60 4.10 1.76
 column $y_p 1.60 2.455
-wire 3.94 0.32 4.52 0.48
+devices::metal 3.94 0.32 4.52 0.48
 
 # QB, from the output keeper to the stack on Metal2
-wire 1.53 1.27 1.82 1.59
+devices::metal 1.53 1.27 1.82 1.59
 devices::paint_box via1 1.575 1.33 1.775 1.53
 jumper 1.675 1.43 1.675 2.31
 jumper 1.675 2.31 $gate_p7 2.31
-wire 4.97 1.35 5.835 1.51
+devices::metal 4.97 1.35 5.835 1.51
 column $qb_node 0.93 1.51
 devices::via1 5.10 1.43
 jumper 5.10 2.31 5.10 1.43
-wire 5.49 2.78 5.90 3.05
+devices::metal 5.49 2.78 5.90 3.05
 devices::via1 $qb_node 2.94
 jumper $qb_node 2.31 $qb_node 2.94
-wire 7.35 2.30 7.645 2.62
+devices::metal 7.35 2.30 7.645 2.62
 upright_via $gate_p7 2.45
 jumper $gate_p7 2.31 $gate_p7 2.45
 
 # P, from the stack to the pull-down on Metal2
-wire 2.495 1.155 3.02 1.59
+devices::metal 2.495 1.155 3.02 1.59
 devices::paint_box via1 2.77 1.33 2.97 1.53
 jumper 2.87 1.43 2.87 0.84
 jumper 2.87 0.84 $vss_d 0.84
@@ -273,13 +226,13 @@ devices::via1 $vss_d 1.43
 devices::pin P input 6.815 1.30 7.23 1.785 clock
 
 # Q
-wire 4.385 0.93 4.545 1.19
-wire 4.385 1.03 4.61 1.19
+devices::metal 4.385 0.93 4.545 1.19
+devices::metal 4.385 1.03 4.61 1.19
 column $q_p 1.03 2.53
-wire 4.45 2.27 6.345 2.53
+devices::metal 4.45 2.27 6.345 2.53
 column $q_left 0.46 3.05
-wire 6.115 2.79 6.345 3.05
-wire $q_left 0.90 $q_right 1.06
+devices::metal 6.115 2.79 6.345 3.05
+devices::metal $q_left 0.90 $q_right 1.06
 column $q_right 0.46 3.04
 devices::pin Q output 6.185 1.575 6.625 3.05
 

@@ -1,31 +1,5 @@
 devices::begin DFFEPDCO_1 16
-
-# contact cut of the given type centred at (x, y)
-proc cut {type x y} {
-    devices::paint_box $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# column of diffusion cuts at x, one a centre in the list
-proc cuts {type x centres} {
-    foreach y $centres {
-        cut $type $x $y
-    }
-}
-
-# poly pad with its cut, centred at (x, y)
-proc pad {x y} {
-    devices::poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    cut pc $x $y
-}
-
-proc wire {x1 y1 x2 y2} {
-    devices::metal $x1 $y1 $x2 $y2
-}
-
-# vertical wire 0.16 wide centred on x
-proc column {x y1 y2} {
-    devices::metal [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-}
+namespace import devices::cut devices::cuts devices::pad devices::column devices::upright_via devices::jumper
 
 set top $template::height
 
@@ -134,16 +108,16 @@ column $source_q 2.015 $top
 
 # XB
 column $xb 0.33 3.04
-wire $xb 2.43 1.40 2.59
+devices::metal $xb 2.43 1.40 2.59
 pad $gate_xn6 2.51
 
 # X
 column $x_left 0.46 3.04
 column $x_right 0.46 2.59
-wire 0.54 0.80 0.75 1.06
-wire 0.54 0.85 $x_left 1.01
+devices::metal 0.54 0.80 0.75 1.06
+devices::metal 0.54 0.85 $x_left 1.01
 pad 0.62 0.93
-wire $x_left 2.43 3.91 2.59
+devices::metal $x_left 2.43 3.91 2.59
 pad 3.78 2.51
 
 # X to the output stack over the top of the pull-up
@@ -160,23 +134,23 @@ devices::poly [expr {$gate_pl - 0.065}] 1.76 4.00 1.89
 devices::poly 3.87 1.35 4.00 1.89
 pad 4.11 1.50
 pad 5.41 1.50
-wire 3.98 1.42 4.43 1.58
-wire 4.27 0.31 4.43 1.58
-wire 5.09 0.31 5.25 1.58
-wire 5.09 1.42 5.54 1.58
+devices::metal 3.98 1.42 4.43 1.58
+devices::metal 4.27 0.31 4.43 1.58
+devices::metal 5.09 0.31 5.25 1.58
+devices::metal 5.09 1.42 5.54 1.58
 
 # Q
-wire 4.63 0.705 4.89 1.205
+devices::metal 4.63 0.705 4.89 1.205
 column $q_x 0.705 2.955
-wire 4.68 1.76 $q_keeper 1.92
-wire $q_keeper 0.85 7.15 1.01
-wire 6.94 0.80 7.15 1.06
+devices::metal 4.68 1.76 $q_keeper 1.92
+devices::metal $q_keeper 0.85 7.15 1.01
+devices::metal 6.94 0.80 7.15 1.06
 pad 7.07 0.93
 
 # QB
 column $qb 0.33 2.955
 pad $gate_xn8 1.48
-wire 6.35 1.40 $qb 1.56
+devices::metal 6.35 1.40 $qb 1.56
 
 # pins
 devices::pin D input 2.495 1.30 2.785 2.245
