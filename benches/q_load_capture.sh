@@ -1,20 +1,23 @@
 #!/usr/bin/env bash
-# Schematic run of second review case 1: does the generator's own pulse still capture both values at a Q load?
-# Run from the repository root: bash benches/q_load_capture.sh
+# Second review case 1: does the generator's own pulse still capture both values at a Q load?
+# Runs the netlists that signoff extract writes; from the repository root after make extract: bash benches/q_load_capture.sh
 set -euo pipefail
 root=$PWD
 out=$root/build/q_load_capture
 mkdir -p "$out"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$out/"
+for cell in INV_1 PGEN_DE DFFCD_1 DFFEPDCO_1; do
+    test -s "$root/build/extracted/$cell.spice" || { echo "no build/extracted/$cell.spice: run make extract first"; exit 1; }
+done
 
 deck() {
     local corner=$1 cell=$2 load=$3 vdd temp
     if [ "$corner" = tt ]; then vdd=1.2; temp=25; else vdd=1.08; temp=125; fi
     cat <<EOD
 $cell at $load on Q, corner $corner
-.include $root/cells/INV_1/INV_1.cdl
-.include $root/cells/PGEN_DE/PGEN_DE.cdl
-.include $root/cells/$cell/$cell.cdl
+.include $root/build/extracted/INV_1.spice
+.include $root/build/extracted/PGEN_DE.spice
+.include $root/build/extracted/$cell.spice
 .lib cornerMOSlv.lib mos_$corner
 .temp $temp
 vdd vdd 0 $vdd

@@ -112,9 +112,45 @@ The cases below were raised by reading the plan and the specification, without s
      - Every path that ends on a P-clocked D keeps a hold slack of at least three sigma of the combined mismatch of pulse width, generator delay, P to Q and BUF_2 delay, taken from Monte Carlo, and the block build fails below it. Not built yet: first block (issue 4) and the shuttle's chains.
    * - 5
      - The generators are proved with one INV_4 driving one CLK pin, while the block drives a whole chain's generators from one INV_4 pair, so CLK can be much slower than the pulse.
-     - Measured on the extracted PGEN_DE, see the figures below the table.
+     - Does not hold for PGEN_DE as drawn, because a slower CLK edge widens its pulse instead of narrowing it. The pulse stays full swing up to a 400 ps CLK edge at the slow corner, but grows toward the 250 ps limit (table below).
      - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. Not built yet: Liberty (issue 3) and the block (issue 4).
    * - 6
      - Capture margin under mismatch is sampled only for PGEN_DE with DFFCD4, while PGEN_SE drives the EP chain and the divider stages.
      - Not simulated, because PGEN_SE is batch 2.
      - The pulse_margin measurement, with the same limits and the make mc target, also runs for PGEN_SE driving four DFFEPDCO_1 and for PGEN_SE driving DFFCD_1. Not built yet: PGEN_SE (batch 2).
+
+Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff extract` writes, with 28.5 fF on P (four DFFCD_1 P pins and 20 um of wire). The first two rows have CLK driven by four INV_1 in parallel, the others drive CLK straight from an ideal ramp with the given 10 to 90% time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLK edge
+     - width after rising CLK (ps)
+     - width after falling CLK (ps)
+     - lower peak of the two pulses (VDD)
+   * - typical
+     - INV_4
+     - 122
+     - 125
+     - 0.95
+   * - slow
+     - INV_4
+     - 208
+     - 205
+     - 0.97
+   * - slow
+     - 100 ps
+     - 205
+     - 203
+     - 0.96
+   * - slow
+     - 200 ps
+     - 211
+     - 215
+     - 0.97
+   * - slow
+     - 400 ps
+     - 222
+     - 231
+     - 0.99
