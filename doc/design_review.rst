@@ -96,7 +96,7 @@ The cases below were raised by reading the plan and the specification, without s
      - rule and status
    * - 1
      - Q is the storage node, and the delay tables offer Q loads up to 150 fF, while minimum pulse width has no load axis and every bench uses FO14. A heavy Q load lets the keeper restore the old value after the pulse.
-     - Holds. benches/q_load_capture.sh runs the schematics at both corners, with PGEN_DE driving four bits and 4 fF of wire and a capacitor on Q, storing 1 and then capturing 0 and 1 again: DFFCD_1 captures both values up to 40 fF and keeps its old 1 at 45 fF; DFFEPDCO_1 captures up to 30 fF and keeps its old 1 at 35 fF. FO14 of INV_1 is about 21 fF.
+     - Holds. benches/q_load_capture.sh runs the extracted netlists at both corners, with PGEN_DE driving four bits and 4 fF of wire and a capacitor on Q, storing 1 and then capturing 0 and 1 again. Both cells capture both values up to 30 fF at both corners. DFFCD_1 keeps its old 1 at 35 fF at the slow corner and at 40 fF at the typical one, DFFEPDCO_1 at 40 fF at both. FO14 of INV_1 is about 21 fF.
      - Q's max_capacitance is set at or below the load at which the shortest generator pulse still captures both values at both corners, the delay tables end there, and minimum pulse width and pulse_margin are measured at that load. Not built yet: Liberty (issue 3).
    * - 2
      - The hold of a falling D against the rising edge of P is measured with whatever pulse width characterisation used, while the block's generator may give a longer pulse, so OpenSTA reports a pass while the latch is still open. The 90% criterion also passes when D changes later and flips Q before P falls.

@@ -1,3 +1,4 @@
 package require tcltest
 tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
-tcltest::runAllTests
+set failed [tcltest::runAllTests]
+exit [expr {$failed ? 1 : 0}]
