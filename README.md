@@ -4,13 +4,15 @@ Flick is a cell library for IHP SG13G2 with pulsed, low-clock-power flip-flops o
 
 ## Cells
 
-| cell | function | pins |
-| --- | --- | --- |
-| PGEN_DE | one pulse on P after each edge of CLK | CLK, P |
-| DFFCD_1 | conditional discharge flip-flop, captures D while P is high | D, P, Q |
-| DFFEPDCO_1 | ep-DCO, captures D while P is high | D, P, Q |
-| INV_1 | minimum inverter, the FO14 load unit | A, Y |
-| TAP | NWell tie to VDD and substrate tie to VSS | none |
+| cell | function | pins | sites | area (um2) |
+| --- | --- | --- | --- | --- |
+| PGEN_DE | one pulse on P after each edge of CLK, for up to four storage bits | CLK, P | 29 | 46.77 |
+| DFFCD_1 | conditional discharge flip-flop, captures D while P is high | D, P, Q | 17 | 27.42 |
+| DFFEPDCO_1 | ep-DCO, captures D while P is high | D, P, Q | 16 | 25.80 |
+| INV_1 | minimum inverter, the FO14 load unit | A, Y | 3 | 4.84 |
+| TAP | NWell tie to VDD and substrate tie to VSS | none | 3 | 4.84 |
+
+Areas are the CELL.area_um2 figures of `signoff run signoff/flick.toml`.
 
 Every cell has VDD and VSS on its Metal1 rails. Cells are tapless, so TAP must be placed at both ends of every row and at most every 36 um between.
 
@@ -36,5 +38,16 @@ The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, ngspi
 | `make test` | runs the project's own tests, then `make` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items that are not met yet are listed in signoff/pending with their reasons, and CI prints that list. The template probe (TEMPLATE_PROBE) is signed off for DRC alone in signoff/template.toml.
+
+## Benches
+
+| bench | what it runs |
+| --- | --- |
+| benches/schematic_stream.sp | the paper's set-up (inverter-driven D and CLK, FO14 load, PGEN_DE at 125 MHz) on the schematics, with the 16-cycle stream and the patterns 1010, 1111 and 0000 |
+| benches/stream_extracted.sh | the same deck on the netlists that `signoff extract` writes, at the typical or the slow corner |
+| benches/pgen_de_extracted.sh | PGEN_DE's pulse width, delay, peak and count per edge at 28.5 fF, and with slow CLK edges |
+| benches/q_load_capture.sh | whether the generator's own pulse captures both values at a range of Q loads |
+
+The shell benches run after `make extract`, from the repository root, and write their decks and logs under build/.
 
 The files signoff/flick.limits.toml and spec/monte_carlo.tcl hold the locked specification and must not be edited here.
