@@ -2,6 +2,8 @@ schematic stream bench for DFFCD_1 and DFFEPDCO_1 with PGEN_DE, typical corner
 * run from the repository root:
 * mkdir -p build/stream && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/stream/ && HOME=$PWD/build/stream PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b benches/schematic_stream.sp
 * ngspice reads .spiceinit from HOME when the working folder has none, so the kit's file stays out of the repository.
+* PGEN_DE's delay chain has since been sized with its layout wiring, and on its schematic alone it now gives
+* a pulse too short to capture; benches/stream_extracted.sh runs this deck on the extracted netlists.
 
 .include cells/INV_1/INV_1.cdl
 .include cells/PGEN_DE/PGEN_DE.cdl

@@ -1,5 +1,7 @@
 .subckt PGEN_DE CLK P VDD VSS
 * delay chain
+* the chain is sized with the layout's wiring, about 4 fF on each of A1, A3, A4 and Z, so the
+* schematic alone gives a shorter pulse than the extracted cell.
 XN1 A1 CLK VSS VSS sg13_lv_nmos w=0.68u l=0.13u
 XP1 A1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
