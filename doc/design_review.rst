@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. Each finding is listed here with the failing case, its severity, the change that answers it and the test or run that covers it. A finding whose part is not built yet names the issue that will build it, and its part stands in signoff/pending until then.
+The first design review of the plan found the faults below before any design work, and a second set of cases was raised later by reading the plan and the specification. Each finding is listed here with the failing case, its severity, the change that answers it and the test or run that covers it. A finding whose part is not built yet names the issue that will build it, and its part stands in signoff/pending until then.
 
 First review
 ------------
