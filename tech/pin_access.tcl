@@ -32,7 +32,7 @@ proc pin_access::read_lef {text} {
         switch -- $keyword {
             MACRO {
                 set macro [lindex $words 1]
-                dict set macros $macro [dict create width {} height {} pins {}]
+                dict set macros $macro [dict create width {} height {} pins {} metal2 {}]
             }
             SIZE {
                 if {![string is double -strict [lindex $words 1]] || [lindex $words 2] ne "BY"
@@ -67,10 +67,19 @@ proc pin_access::read_lef {text} {
                         error "line $number: garbled RECT"
                     }
                 }
+                if {$macro eq ""} {
+                    error "line $number: RECT outside a MACRO"
+                }
                 if {$pin ne "" && !$in_obs && $layer eq "Metal1"} {
                     set rects [dict get $macros $macro pins $pin rects]
                     lappend rects $values
                     dict set macros $macro pins $pin rects $rects
+                }
+                if {$layer eq "Metal2"} {
+                    set owner [expr {$in_obs ? "OBS" : $pin}]
+                    set shapes [dict get $macros $macro metal2]
+                    lappend shapes [list $owner $values]
+                    dict set macros $macro metal2 $shapes
                 }
             }
             END {
@@ -155,17 +164,35 @@ proc pin_access::landings {width rects} {
     return $found
 }
 
-# one line a signal pin; returns the number of pins that no landing reaches
+# Metal2 shapes that leave the band kept clear of the rail via stacks
+proc pin_access::outside_band {shapes} {
+    set eps 1e-6
+    set found {}
+    foreach shape $shapes {
+        lassign [lindex $shape 1] x1 y1 x2 y2
+        if {min($y1, $y2) < $template::metal2_bottom - $eps || max($y1, $y2) > $template::metal2_top + $eps} {
+            lappend found $shape
+        }
+    }
+    return $found
+}
+
+# one line a signal pin and a line a stray Metal2 shape; returns the number of faults
 proc pin_access::report {path} {
     set file [open $path r]
     set text [read $file]
     close $file
-    set missed 0
+    set faults 0
     dict for {name macro} [read_lef $text] {
         set width [dict get $macro width]
         if {abs([dict get $macro height] - $template::height) > 1e-6} {
             puts "FAIL $name: height [dict get $macro height] is not the row's $template::height"
-            incr missed
+            incr faults
+        }
+        foreach shape [outside_band [dict get $macro metal2]] {
+            lassign $shape owner rect
+            puts "FAIL $name/$owner: Metal2 [join $rect { }] leaves the band from $template::metal2_bottom to $template::metal2_top"
+            incr faults
         }
         dict for {pin entry} [dict get $macro pins] {
             if {[dict get $entry use] in {POWER GROUND}} {
@@ -174,13 +201,13 @@ proc pin_access::report {path} {
             set count [llength [landings $width [dict get $entry rects]]]
             if {$count == 0} {
                 puts "FAIL $name/$pin: no on-grid Via1 landing on its Metal1"
-                incr missed
+                incr faults
             } else {
                 puts "pass $name/$pin: $count landings"
             }
         }
     }
-    return $missed
+    return $faults
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pin_access.tcl"} {
@@ -188,12 +215,12 @@ if {[info exists argv0] && [file tail $argv0] eq "pin_access.tcl"} {
         puts stderr "usage: tclsh tech/pin_access.tcl LEF ..."
         exit 2
     }
-    set missed 0
+    set faults 0
     foreach path $argv {
-        if {[catch {incr missed [pin_access::report $path]} problem]} {
+        if {[catch {incr faults [pin_access::report $path]} problem]} {
             puts "FAIL $path: $problem"
-            incr missed
+            incr faults
         }
     }
-    exit [expr {$missed > 0}]
+    exit [expr {$faults > 0}]
 }

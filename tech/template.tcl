@@ -37,6 +37,11 @@ namespace eval template {
     variable via_size 0.20
     variable landing_long 0.29
     variable landing_short 0.21
+
+    # cell metal2 band
+    # the block's rail via stacks put 0.29 um Metal2 pads on both rails, and M2.b needs 0.21 um from them
+    variable metal2_bottom 0.36
+    variable metal2_top 3.00
 }
 
 proc template::track_y {k} {

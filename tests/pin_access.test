@@ -58,4 +58,25 @@ test no_argument {no LEF at all is an error} -body {
     lindex [access] 0
 } -result 1
 
+test band_edges {Metal2 exactly at both edges of the band passes} {
+    access [file join $cases band_edges.lef]
+} {0 {pass band_edges/A: 1 landings}}
+
+test band_over_top {an obstruction 5 nm above the band fails} -body {
+    access [file join $cases band_over_top.lef]
+} -match glob -result {1 {FAIL band_over_top/OBS: Metal2 0.100 2.800 1.340 3.005 leaves the band*}}
+
+test band_under_bottom {a pin's Metal2 5 nm below the band fails} -body {
+    access [file join $cases band_under_bottom.lef]
+} -match glob -result {1 {FAIL band_under_bottom/A: Metal2 0.620 0.355 0.820 1.780 leaves the band*}}
+
+test band_garbled {a garbled Metal2 RECT fails} -body {
+    access [file join $cases band_garbled.lef]
+} -match glob -result {1 {FAIL *band_garbled.lef: line 20: garbled RECT*}}
+
+test band_library {every committed LEF keeps its Metal2 in the band} -body {
+    set cells [lsearch -all -inline -not [glob [file join $root lef *.lef]] *flick_site.lef]
+    lindex [access {*}$cells] 0
+} -result 0
+
 cleanupTests

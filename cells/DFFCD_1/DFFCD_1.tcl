@@ -188,10 +188,9 @@ devices::metal 1.95 2.89 2.21 3.05
 column 0.92 1.35 1.51
 upright_via 0.92 1.47
 devices::metal 0.575 1.155 1.00 1.51
-devices::via1 3.60 2.94
+devices::via1 3.60 2.77
 jumper 0.92 1.47 0.92 2.77
 jumper 0.92 2.77 3.60 2.77
-jumper 3.60 2.77 3.60 2.94
 devices::pin D input 3.455 2.64 3.76 3.045
 
 # Y
@@ -210,8 +209,8 @@ column $qb_node 0.93 1.51
 devices::via1 5.10 1.43
 jumper 5.10 2.31 5.10 1.43
 devices::metal 5.49 2.78 5.90 3.05
-devices::via1 $qb_node 2.94
-jumper $qb_node 2.31 $qb_node 2.94
+devices::via1 $qb_node 2.85
+jumper $qb_node 2.31 $qb_node 2.85
 devices::metal 7.35 2.30 7.645 2.62
 upright_via $gate_p7 2.45
 jumper $gate_p7 2.31 $gate_p7 2.45

@@ -7,14 +7,13 @@ set phigh 3.06
 set ncut 0.42
 set pcut 2.91
 
-# metal2 tracks
-set track_z 0.42
-set track_a4 0.84
-set track_clk 1.26
-set track_a3 1.68
-set track_a1 2.10
-set track_zp 2.52
-set track_n3 2.94
+# metal2 tracks, six at the least pitch inside the cell's metal2 band
+set track_a4 0.82
+set track_clk 1.23
+set track_a3 1.64
+set track_a1 2.05
+set track_z 2.46
+set track_n3 2.88
 
 # diffusion of one or more devices between two contact columns
 proc nrow {x1 x2 width} {
@@ -123,38 +122,43 @@ foreach offset {0 1.02 3.06 4.08} {
     vdd [expr {$a0 + $offset}]
 }
 
-# Z on the NMOS side, each contact widened to the least Metal1 area
-foreach {offset left right} {-0.255 0.145 0.295 2.805 0.22 0.22 5.61 0.22 0.22} {
+# Z on the NMOS side: two contacts rise to the Z track, the last one joins the link below
+foreach offset {-0.255 2.805 5.61} {
     set x [expr {$a0 + $offset}]
     cut ndc $x $ncut
-    devices::metal [expr {$x - $left}] 0.315 [expr {$x + $right}] 0.525
+    devices::metal [expr {$x - 0.13}] 0.315 [expr {$x + 0.13}] 0.525
+}
+foreach offset {-0.255 2.805} {
+    set x [expr {$a0 + $offset}]
+    column $x 0.315 $track_z
     devices::via1 $x $track_z
-    lappend columns(ZN) $x
+    lappend columns(Z) $x
 }
 
 # Z on the PMOS side
 foreach offset {2.04 5.10} {
     set x [expr {$a0 + $offset}]
     cut pdc $x $pcut
-    devices::metal [expr {$x - 0.13}] 2.415 [expr {$x + 0.13}] [expr {$pcut + 0.08}]
-    devices::via1 $x $track_zp
-    lappend columns(ZP) $x
+    devices::metal [expr {$x - 0.13}] [expr {$track_z - 0.105}] [expr {$x + 0.13}] [expr {$pcut + 0.08}]
+    devices::via1 $x $track_z
+    lappend columns(Z) $x
 }
 
 # shared node of the PMOS stacks
 foreach offset {0.51 1.53 2.55 3.57 4.59 5.61} {
     set x [expr {$a0 + $offset}]
     cut pdc $x $pcut
-    devices::metal [expr {$x - 0.145}] 2.66 [expr {$x + 0.145}] 3.045
+    devices::metal [expr {$x - 0.17}] [expr {$track_n3 - 0.105}] [expr {$x + 0.17}] 3.045
     devices::via1 $x $track_n3
     lappend columns(n3) $x
 }
 
-# Z link between the two tracks, and on to the buffer
+# Z link from the last NMOS contact to the track, and on to the buffer
 set zlink 10.685
 devices::metal [expr {$a0 + 5.61}] 0.315 [expr {$zlink + 0.145}] 0.525
-devices::metal [expr {$zlink - 0.08}] 0.315 [expr {$zlink + 0.08}] 2.625
-devices::via1 $zlink $track_zp
+column $zlink 0.315 $track_z
+devices::via1 $zlink $track_z
+lappend columns(Z) $zlink
 
 # buffer Z to ZB
 set bs 11.095
@@ -194,8 +198,7 @@ jumper 0.30 $track_clk [lindex $columns(CLK) end] $track_clk
 jumper $drain(A4) $track_a4 [lindex $columns(A4) end] $track_a4
 jumper $drain(A3) $track_a3 [lindex $columns(A3) end] $track_a3
 jumper $drain(A1) $track_a1 [lindex $columns(A1) end] $track_a1
-jumper [lindex $columns(ZN) 0] $track_z [lindex $columns(ZN) end] $track_z
-jumper [lindex $columns(ZP) 0] $track_zp $zlink $track_zp
+jumper [lindex $columns(Z) 0] $track_z [lindex $columns(Z) end] $track_z
 jumper [lindex $columns(n3) 0] $track_n3 [lindex $columns(n3) end] $track_n3
 
 devices::finish

@@ -27,6 +27,7 @@ The row geometry is kept in tech/template.tcl, and every layout script and the L
 | Metal1 rails | 0.26 um, centred on the cell edges |
 | pin tracks | y = 0.42 k (k = 1 to 7), reached by Via1 from Metal2 tracks at x = 0.24 + 0.48 n |
 | NWell | from y = 1.60 um to 0.31 um above the top edge |
+| cell Metal2 | between y = 0.36 and 3.00 um, clear of the block's rail via stacks |
 
 ## Building and sign-off
 
