@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # PGEN_DE from its extracted netlist at the rated P load (28.5 fF), both corners, CLK from INV_4
-# or, for second review case 5, straight from a slow ideal ramp at the slow corner.
+# or straight from a slow ideal ramp, as in second review case 5 and at the 300 ps max_transition of CLK.
 # Run from the repository root after make extract: bash benches/pgen_de_extracted.sh
 set -euo pipefail
 root=$PWD
@@ -67,7 +67,7 @@ EOD
 }
 
 printf "%-6s %-6s %10s %10s %10s %10s %8s %8s %8s %6s %6s\n" corner clk width_r width_f delay_r delay_f peak_r peak_f quiet n_r n_f
-for run in "tt inv4" "ss inv4" "ss 100" "ss 200" "ss 400"; do
+for run in "tt inv4" "ss inv4" "tt 300" "ss 100" "ss 200" "ss 300" "ss 400"; do
     set -- $run
     name=$1_$2
     deck "$1" "$2" > "$out/$name.sp"

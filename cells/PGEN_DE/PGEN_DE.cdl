@@ -1,7 +1,7 @@
 .subckt PGEN_DE CLK P VDD VSS
 * delay chain
-* the chain is sized with the layout's wiring, about 4 fF on each of A1, A3, A4 and Z, so the
-* schematic alone gives a shorter pulse than the extracted cell.
+* the chain is sized with the layout's wiring, about 4 fF on each of A1, A3, A4 and Z and 1.4 fF
+* from Z to A4, so the schematic alone gives a shorter pulse than the extracted cell.
 XN1 A1 CLK VSS VSS sg13_lv_nmos w=0.68u l=0.13u
 XP1 A1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
@@ -9,7 +9,7 @@ XP2 A2 A1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u
 XN3 A3 A2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XP3 A3 A2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u
 XN4 A4 A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP4 A4 A3 VDD VDD sg13_lv_pmos w=0.68u l=0.13u
+XP4 A4 A3 VDD VDD sg13_lv_pmos w=0.92u l=0.13u
 
 * pulse window
 * the gate pulls Z low through CLK with A4 and through A1 with A3, so Z is high from A1 falling to A4 rising

@@ -8,10 +8,11 @@ set ncut 0.42
 set pcut 2.91
 
 # metal2 tracks, six at the least pitch inside the cell's metal2 band
-set track_a4 0.82
-set track_clk 1.23
-set track_a3 1.64
-set track_a1 2.05
+# Z couples most to the track below it, and A4 there keeps the two pulses of equal width
+set track_a1 0.82
+set track_a3 1.23
+set track_clk 1.64
+set track_a4 2.05
 set track_z 2.46
 set track_n3 2.88
 
@@ -69,7 +70,7 @@ set chain {
     0.27 0.68 1.00 CLK A1
     1.29 0.75 0.90 A1 A2
     2.31 0.75 0.90 A2 A3
-    3.33 0.30 0.68 A3 A4
+    3.33 0.30 0.92 A3 A4
 }
 foreach {source wn wp in out} $chain {
     set g [expr {$source + 0.255}]
