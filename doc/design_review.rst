@@ -81,6 +81,36 @@ First review
      - The padded die is tried as the routed block, and if signoff cannot serve it a 'tool:' row stands with the kit's DRC deck and Magic with Netgen in its place.
      - not built yet: make chip
 
+Routing probe
+-------------
+
+The findings below come from a trial block of the batch 1 cells recorded in "Design review of the plan" (Routing probe of the batch 1 cells). That block was placed and routed in OpenROAD with the committed LEF and no Liberty, routed without detailed-route violations and with an access point on every pin, and then failed signoff's routed check. The trial block is not part of this repository, and the project's own first block comes with issue 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - Detailed placement left empty sites. At each gap the neighbouring cells gave NW.c and pSD.b errors, and a DFFEPDCO_1 1.44 um from its TAP had a NWell with no tie (LVS, LU.a, NW.b1). TAP is three sites wide and cannot fill a narrower gap, and FILL is a batch 2 cell.
+     - routed check fails
+     - The first block places its cells in chain order with no empty site, with a TAP at both ends of every row and after at most 36 um. FILL fills the gaps of an ordinary placement from batch 2 on.
+     - not built yet: routed check on the first block (issue 4)
+   * - 15
+     - The block's rail via stacks put a 0.29 um Metal2 pad on each rail, 0.145 um into the row. DFFCD_1's Metal2 reached y = 3.085 um and PGEN_DE's 0.32 and 3.04 um, so M2.b (0.21 um) failed at three stacks. The router reports nothing, because the stacks are fixed.
+     - routed check fails
+     - Cell Metal2 stays between y = 0.36 and 3.00 um, kept in tech/template.tcl. DFFCD_1's D and QB vias were moved inside the band. PGEN_DE now has six Metal2 tracks at the least pitch in place of seven on the pin grid, with Z's NMOS contacts rising on Metal1 to the Z track.
+     - the band check of tech/pin_access.tcl on every LEF that make cells writes, with its tests (a shape at each edge of the band, 5 nm beyond each edge, a garbled RECT, the committed LEF); routed check not built yet (issue 4)
+   * - 16
+     - The kit's ORFS platform files are made for its 3.78 um row. Their 0.44 um Metal1 follow-pins gave 139 M1.b errors, their strap pitch failed on a small core (PDN-0185), and their Metal1 tracks every 0.48 um put only 1 of 54 access points on Flick's pin grid.
+     - routed check fails
+     - The block flow writes its tracks (Metal1 at y = 0.42 k, Metal2 at x = 0.24 + 0.48 n) and its power grid (0.26 um rails, straps sized to the core) from tech/template.tcl.
+     - not built yet: routed check on the first block (issue 4)
+
 Second review
 -------------
 
@@ -119,7 +149,7 @@ The cases below were raised by reading the plan and the specification, without s
      - Not simulated, because PGEN_SE is batch 2.
      - The pulse_margin measurement, with the same limits and the make mc target, also runs for PGEN_SE driving four DFFEPDCO_1 and for PGEN_SE driving DFFCD_1. Not built yet: PGEN_SE (batch 2).
 
-Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff extract` writes, with 28.5 fF on P (four DFFCD_1 P pins and 20 um of wire). The first two rows have CLK driven by four INV_1 in parallel, the others drive CLK straight from an ideal ramp with the given 10 to 90% time.
+Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff extract` writes, with 28.5 fF on P (four DFFCD_1 P pins and 20 um of wire). The rows marked INV_4 have CLK driven by four INV_1 in parallel, the others drive CLK straight from an ideal ramp with the given 10 to 90% time. The figures are those of the layout with cell Metal2 inside its band (finding 15). Before that redraw the same bench gave widths within 4.1 ps of these.
 
 .. list-table::
    :header-rows: 1
@@ -131,26 +161,106 @@ Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff
      - lower peak of the two pulses (VDD)
    * - typical
      - INV_4
-     - 122
-     - 125
-     - 0.95
+     - 123.9
+     - 125.2
+     - 0.96
+   * - typical
+     - 300 ps
+     - 131.4
+     - 146.2
+     - 0.98
    * - slow
      - INV_4
-     - 208
-     - 205
-     - 0.97
+     - 212.3
+     - 204.6
+     - 0.98
    * - slow
      - 100 ps
-     - 205
-     - 203
-     - 0.96
-   * - slow
-     - 200 ps
-     - 211
-     - 215
+     - 209.5
+     - 201.5
      - 0.97
    * - slow
-     - 400 ps
-     - 222
-     - 231
+     - 200 ps
+     - 214.4
+     - 214.7
+     - 0.98
+   * - slow
+     - 300 ps
+     - 219.3
+     - 226.6
      - 0.99
+   * - slow
+     - 400 ps
+     - 223.1
+     - 233.5
+     - 0.99
+
+Review of the change
+--------------------
+
+"Design review of the plan" (Review of the change) records a further review of the changed plan against the built cells and signoff's documentation. The figures in its failing cases are the reviewer's and were not measured again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - A falling-D hold of at least the pulse width fails signoff's arcs check, which lowers D after the stated hold while P is still high and expects the cell to be disturbed 30% short of it. Extracted DFFCD_1 at 1 fF still ended at 0.84 V (slow) and 0.89 V (typical) with D falling 160 and 105 ps after P, so a 225 ps hold reads as too much.
+     - blocks batch 1 Liberty
+     - Falling-D hold is characterised with P held high, as the arcs check simulates it. The pulse width reaches timing through the rising D, constrained against the falling edge of P.
+     - not built yet: arcs check of the storage cells (issue 3)
+   * - 18
+     - A minimum pulse width measured at max_capacitance fails the re-simulation at 1 fF. At the slow corner DFFCD_1 needs about 150 ps at 30 fF and captures with 100 ps at 1 fF, so the check still sees a capture 30% short of the stated width.
+     - blocks batch 1 Liberty
+     - The minimum pulse width in Liberty is measured at the first load of the delay tables. Heavier loads are bounded by max_capacitance and the pulse_margin rows.
+     - not built yet: arcs check (issue 3) and the pulse_margin rows (batch 2)
+   * - 19
+     - A Q max_capacitance at the capture boundary leaves the generator's own pulse no margin, and margin_ps cannot show it. PGEN_DE's 205 ps pulse captured 0 in DFFCD_1 up to 34 fF and failed at 35 fF at the slow corner, while an ideal-pulse margin still read about +40 ps there.
+     - Monte Carlo invariant hollow
+     - max_capacitance is the largest load at which the pulse_margin rows hold, found with a pilot Monte Carlo run, and pulse_margin is measured at that load with a bisection pulse of the sample's own shape.
+     - not built yet: Liberty (issue 3), pulse_margin rows and make mc (batch 2)
+   * - 20
+     - Separate generator runs for each edge, slew and stored value, and the PGEN_SE pairs, come to about 100 s a sample and corner, about 27 minutes on 2 cores.
+     - CI time-out
+     - One transient a generator run carries both edges, both CLK slews and both values. The sampled rows have a budget of 20 minutes, measured in doc/budget.rst before batch 2 lands.
+     - not built yet: pulse_margin benches (batch 2) and doc/budget.rst
+   * - 21
+     - A row with samples and no corners key runs at the typical corner alone, so the slow-corner Monte Carlo that the requirements ask for was never gated.
+     - requirement unmet
+     - Every sampled row of the locked limits names both corners.
+     - the locked rows themselves, which signoff's lock check compares on every run; the rows are pending until their benches exist (batch 2)
+
+Probe of the Liberty form
+-------------------------
+
+"Design review of the plan" (Probe of the Liberty form) records a hand-made Liberty and Verilog for INV_1, DFFCD_1 and DFFEPDCO_1 that passed signoff's liberty, logic and arcs checks at both corners. That probe is not part of this repository, and the project's Liberty comes with issue 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - The first constraint criterion (Q at 90% within the nominal delay plus 50%) is not signoff's, which needs less than 1% push-out, no glitch over half the swing, a working cell at 1.05 times the value and a disturbed one at 0.7 times. A rising-D hold of +20 ps read as too much, and a falling-D hold of 60 ps still failed at 63 ps.
+     - blocks batch 1 Liberty
+     - The characteriser uses signoff's criterion from either stored value, with hold measured while P stays high.
+     - not built yet: arcs check (issue 3)
+   * - 23
+     - A minimum pulse width written as a min_pulse_width group is read and skipped with only a note.
+     - check silently missing
+     - It is written as a timing group with timing_type min_pulse_width, which the arcs check simulates.
+     - not built yet: arcs check (issue 3)
+   * - 24
+     - Signoff does not judge max_capacitance, and a missing hold_rising is caught only by the specify cross-check. A flip-flop Verilog model on the edge of P fails logic, and a Liberty CLK to P arc without a specify path fails liberty.
+     - false confidence
+     - Latch Verilog models with every arc in specify. max_capacitance stands on the pulse_margin rows at that load.
+     - not built yet: logic and liberty checks (issue 3), pulse_margin rows (batch 2)
