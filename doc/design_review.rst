@@ -104,7 +104,7 @@ The findings below come from a trial block of the batch 1 cells recorded in "Des
      - The block's rail via stacks put a 0.29 um Metal2 pad on each rail, 0.145 um into the row. DFFCD_1's Metal2 reached y = 3.085 um and PGEN_DE's 0.32 and 3.04 um, so M2.b (0.21 um) failed at three stacks. The router reports nothing, because the stacks are fixed.
      - routed check fails
      - Cell Metal2 stays between y = 0.36 and 3.00 um, kept in tech/template.tcl. DFFCD_1's D and QB vias were moved inside the band. PGEN_DE now has six Metal2 tracks at the least pitch in place of seven on the pin grid, with Z's NMOS contacts rising on Metal1 to the Z track.
-     - the band check of tech/pin_access.tcl on every LEF that make cells writes, with its tests (a shape at each edge of the band, 5 nm beyond each edge, a garbled RECT, the committed LEF); routed check not built yet (issue 4)
+     - the band check of tech/pin_access.tcl on every LEF that make cells writes, with its tests (a shape at each edge of the band, 5 nm beyond each edge, a garbled RECT); the committed LEF equals the built one through signoff's rebuilt check; routed check not built yet (issue 4)
    * - 16
      - The kit's ORFS platform files are made for its 3.78 um row. Their 0.44 um Metal1 follow-pins gave 139 M1.b errors, their strap pitch failed on a small core (PDN-0185), and their Metal1 tracks every 0.48 um put only 1 of 54 access points on Flick's pin grid.
      - routed check fails

@@ -74,9 +74,4 @@ test band_garbled {a garbled Metal2 RECT fails} -body {
     access [file join $cases band_garbled.lef]
 } -match glob -result {1 {FAIL *band_garbled.lef: line 20: garbled RECT*}}
 
-test band_library {every committed LEF keeps its Metal2 in the band} -body {
-    set cells [lsearch -all -inline -not [glob [file join $root lef *.lef]] *flick_site.lef]
-    lindex [access {*}$cells] 0
-} -result 0
-
 cleanupTests

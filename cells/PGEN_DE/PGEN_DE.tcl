@@ -6,6 +6,7 @@ set nlow 0.27
 set phigh 3.06
 set ncut 0.42
 set pcut 2.91
+set landing [expr {$template::landing_short / 2.0}]
 
 # metal2 tracks, six at the least pitch inside the cell's metal2 band
 # Z couples most to the track below it, and A4 there keeps the two pulses of equal width
@@ -51,8 +52,8 @@ proc strap {x {ncuts 1} {pcuts 1}} {
 # gate column joined to a metal2 track through a poly contact at y
 proc tap_gate {x y track} {
     pad $x $y
-    set low [expr {min($y - 0.08, $track - 0.105)}]
-    set high [expr {max($y + 0.08, $track + 0.105)}]
+    set low [expr {min($y - 0.08, $track - $::landing)}]
+    set high [expr {max($y + 0.08, $track + $::landing)}]
     set short [expr {max(0, 0.32 - ($high - $low)) / 2.0}]
     devices::metal [expr {$x - 0.145}] [expr {$low - $short}] [expr {$x + 0.145}] [expr {$high + $short}]
     devices::via1 $x $track
@@ -140,7 +141,7 @@ foreach offset {-0.255 2.805} {
 foreach offset {2.04 5.10} {
     set x [expr {$a0 + $offset}]
     cut pdc $x $pcut
-    devices::metal [expr {$x - 0.13}] [expr {$track_z - 0.105}] [expr {$x + 0.13}] [expr {$pcut + 0.08}]
+    devices::metal [expr {$x - 0.13}] [expr {$track_z - $landing}] [expr {$x + 0.13}] [expr {$pcut + 0.08}]
     devices::via1 $x $track_z
     lappend columns(Z) $x
 }
@@ -149,7 +150,7 @@ foreach offset {2.04 5.10} {
 foreach offset {0.51 1.53 2.55 3.57 4.59 5.61} {
     set x [expr {$a0 + $offset}]
     cut pdc $x $pcut
-    devices::metal [expr {$x - 0.17}] [expr {$track_n3 - 0.105}] [expr {$x + 0.17}] 3.045
+    devices::metal [expr {$x - 0.17}] [expr {$track_n3 - $landing}] [expr {$x + 0.17}] 3.045
     devices::via1 $x $track_n3
     lappend columns(n3) $x
 }
