@@ -299,8 +299,8 @@ proc liberty::table {node templates} {
         lappend counts [llength $row]
     }
     if {$counts ne $expected} {
-        fail $where "$what: values in [llength $rows] rows of [join $counts {, }] entries\
-            for an index of [join $shape { by }]"
+        fail $where "$what: an index of [join $shape { by }] needs values rows of\
+            [join $expected {, }] entries, not [join $counts {, }]"
     }
     set all [concat {*}$rows]
     dict set table rows $rows
@@ -364,7 +364,7 @@ proc verilog::ns {value table scale} {
 proc verilog::fo4 {context} {
     set load [dict get $context fo4]
     if {$load eq ""} {
-        return -code error "INV_1 pin A has no capacitance, so no FO4 load can be picked"
+        return -code error "no INV_1 with a capacitance on pin A, so no FO4 load can be picked"
     }
     return $load
 }
@@ -615,6 +615,7 @@ proc verilog::combinational {cell name pins context} {
             dict set inputs [lindex $pin 0] [lindex $pin 0]
         }
     }
+    unconstrained $pins $name
     set assigns {}
     set paths {}
     foreach pin $pins {
@@ -651,30 +652,84 @@ proc verilog::combinational {cell name pins context} {
     return "${text}endmodule\n"
 }
 
-# $setuphold of one reference edge and data edge, from a setup and a hold group
-proc verilog::setuphold {node data enable edge constraint context name} {
+# $setuphold lines of the data pin, from setup and hold groups in pairs; the falling edge
+# with rise_constraint and the rising edge with fall_constraint must be there
+proc verilog::setupholds {node data enable context name} {
     set found [dict create]
     foreach timing [liberty::groups $node timing] {
-        if {[related $timing $name] ne $enable} {
+        set type [liberty::simple $timing timing_type]
+        if {![regexp {^(setup|hold)_(rising|falling)$} $type - check edge]
+                || [related $timing $name] ne $enable} {
+            return -code error "$name: a $type timing group of $data from [related $timing $name] is not modelled"
+        }
+        foreach constraint {rise_constraint fall_constraint} {
+            set table [optional $timing $constraint $context]
+            if {$table eq ""} {
+                continue
+            }
+            if {[dict exists $found $edge $constraint $check]} {
+                return -code error "$name: $data has two $type $constraint tables"
+            }
+            dict set found $edge $constraint $check [greatest_text $table $context]
+        }
+    }
+    set lines {}
+    foreach {edge constraint} {falling rise_constraint falling fall_constraint
+            rising rise_constraint rising fall_constraint} {
+        set required [expr {$constraint eq ($edge eq "falling" ? "rise_constraint" : "fall_constraint")}]
+        if {!$required && ![dict exists $found $edge $constraint]} {
             continue
         }
-        set type [liberty::simple $timing timing_type]
-        if {$type in [list setup_$edge hold_$edge]} {
-            if {[dict exists $found $type]} {
-                return -code error "$name: $data has two $type groups"
+        foreach check {setup hold} {
+            if {![dict exists $found $edge $constraint $check]} {
+                return -code error "$name: $data has no ${check}_$edge timing group with a $constraint from $enable"
             }
-            dict set found $type [greatest_text [needed $timing $constraint $context $name] $context]
+        }
+        set reference [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+        set level [expr {$constraint eq "rise_constraint" ? "posedge" : "negedge"}]
+        lappend lines "    \$setuphold($reference $enable, $level $data,\
+            [dict get $found $edge $constraint setup], [dict get $found $edge $constraint hold]);"
+    }
+    return $lines
+}
+
+# $width lines of the enable pin; a high width must be there
+proc verilog::widths {node enable context name} {
+    set found [dict create]
+    foreach timing [liberty::groups $node timing] {
+        set type [liberty::simple $timing timing_type]
+        if {$type ne "min_pulse_width" || [related $timing $name] ne $enable} {
+            return -code error "$name: a $type timing group of $enable is not modelled"
+        }
+        foreach {constraint level} {rise_constraint posedge fall_constraint negedge} {
+            set table [optional $timing $constraint $context]
+            if {$table eq ""} {
+                continue
+            }
+            if {[dict exists $found $level]} {
+                return -code error "$name: $enable has two min_pulse_width $constraint tables"
+            }
+            dict set found $level [greatest_text $table $context]
         }
     }
-    foreach type [list setup_$edge hold_$edge] {
-        if {![dict exists $found $type]} {
-            return -code error "$name: $data has no $type timing group from $enable"
+    if {![dict exists $found posedge]} {
+        return -code error "$name: $enable has no min_pulse_width timing group with a rise_constraint"
+    }
+    set lines {}
+    dict for {level width} $found {
+        lappend lines "    \$width($level $enable, $width);"
+    }
+    return $lines
+}
+
+# inputs of a cell that carry no constraint
+proc verilog::unconstrained {pins name} {
+    foreach pin $pins {
+        lassign $pin pin_name direction node
+        if {$direction eq "input" && [llength [liberty::groups $node timing]] > 0} {
+            return -code error "$name: timing groups of input $pin_name are not modelled"
         }
     }
-    set reference [expr {$edge eq "rising" ? "posedge" : "negedge"}]
-    set level [expr {$constraint eq "rise_constraint" ? "posedge" : "negedge"}]
-    return "    \$setuphold($reference $enable, $level $data,\
-        [dict get $found setup_$edge], [dict get $found hold_$edge]);"
 }
 
 proc verilog::storage {cell name pins context} {
@@ -755,19 +810,15 @@ proc verilog::storage {cell name pins context} {
     }
 
     # constraints on the data and enable pins
-    set data_node [lindex [dict get $by_name $data] 2]
-    lappend paths [setuphold $data_node $data $enable falling rise_constraint $context $name]
-    lappend paths [setuphold $data_node $data $enable rising fall_constraint $context $name]
-    set widths {}
-    foreach timing [liberty::groups [lindex [dict get $by_name $enable] 2] timing] {
-        if {[liberty::simple $timing timing_type] eq "min_pulse_width"} {
-            lappend widths [greatest_text [needed $timing rise_constraint $context $name] $context]
+    lappend paths {*}[setupholds [lindex [dict get $by_name $data] 2] $data $enable $context $name]
+    lappend paths {*}[widths [lindex [dict get $by_name $enable] 2] $enable $context $name]
+    set others {}
+    foreach pin $pins {
+        if {[lindex $pin 0] ni [list $data $enable]} {
+            lappend others $pin
         }
     }
-    if {[llength $widths] != 1} {
-        return -code error "$name: $enable has [llength $widths] min_pulse_width timing groups"
-    }
-    lappend paths "    \$width(posedge $enable, [lindex $widths 0]);"
+    unconstrained $others $name
 
     set text [header $name $pins]
     append text "\n  reg iq;\n\n  always @($enable or $data) if ($enable) iq = $data;\n\n"
@@ -788,6 +839,7 @@ proc verilog::generator {cell name pins context} {
     if {[llength $inputs] != 1 || [llength $outputs] != 1} {
         return -code error "$name: a pulse generator needs one input and one output"
     }
+    unconstrained $inputs $name
     set clock [lindex $inputs 0 0]
     lassign [lindex $outputs 0] pulse - node
     set edges [dict create]
@@ -837,7 +889,7 @@ proc verilog::generator {cell name pins context} {
   task fire(input real rise, input real fall);
     begin
       if (ps($realtime + rise) <= busy_until) begin
-        $display("%m: @CLK@ edge at %t starts a pulse before the last one has ended, so @P@ is x", $realtime);
+        $display("%m: @CLK@ edge at %.4f ns starts a pulse before the last one has ended, so @P@ is x", $realtime);
         if (ps($realtime + fall) > x_until)
           x_until = ps($realtime + fall);
         unknown <= #(rise) 1'b1;
