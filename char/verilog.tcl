@@ -352,8 +352,8 @@ proc verilog::ns {value table scale} {
         set text [format %.4f [expr {ceil($value * 1e4) / 1e4}]]
     }
     if {$text > $high || $text < $low} {
-        return -code error "[dict get $table what] at line [dict get $table line]:\
-            no value of 0.1 ps steps lies between its entries"
+        liberty::fail [dict get $table line] "[dict get $table what]: no value of 0.1 ps steps\
+            lies between its entries"
     }
     if {$text eq "-0.0000"} {
         set text 0.0000
@@ -375,8 +375,8 @@ proc verilog::delay {table context} {
     set slew [lsearch -exact $variables input_net_transition]
     set load [lsearch -exact $variables total_output_net_capacitance]
     if {[lsort [list $slew $load]] ne {0 1}} {
-        return -code error "[dict get $table what] at line [dict get $table line]: a delay table\
-            must be by input_net_transition and total_output_net_capacitance"
+        liberty::fail [dict get $table line] "[dict get $table what]: a delay table must be\
+            by input_net_transition and total_output_net_capacitance"
     }
     set target [fo4 $context]
     set loads [dict get $table index_[expr {$load + 1}]]
