@@ -5,8 +5,8 @@ namespace eval liberty {
 }
 
 namespace eval verilog {
-    variable choice "delays at the first input slew and the load nearest 4 x INV_1 A (FO4);\
-setup, hold and width at their table's greatest entry"
+    variable choice "each delay is at the first input slew and the load nearest 4 x INV_1 A (FO4),\
+and each setup, hold and width is its table's greatest entry"
 }
 
 # tokens
