@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] study.tcl]
+run_form edge

@@ -1,0 +1,3 @@
+create_generated_clock -name p -source [get_ports CLK] -master_clock clk \
+    -edges {1 1 2} [get_pins gen/P]
+set_propagated_clock [get_clocks p]
