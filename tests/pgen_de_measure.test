@@ -65,11 +65,11 @@ test edges_apart {rising and falling edges keep their own widths and delays} {
         [dict get $measured pulses_rise] [dict get $measured pulses_fall]
 } {ok ok ok ok {1 1 1} {1 1 1}}
 
-test double_pulse {two pulses on one edge count 2, and the width is the first one's} {
+test double_pulse {two pulses on one edge count 2, the width is the first one's, and the quiet level follows the second} {
     set measured [figures double.dat]
     list [dict get $measured pulses_rise] [near [dict get $measured width_rise] 60e-12 0.5e-12] \
-        [dict get $measured pulses_fall]
-} {{2 2 2} ok {1 1 1}}
+        [dict get $measured pulses_fall] [near [dict get $measured quiet] 0 0.001]
+} {{2 2 2} ok {1 1 1} ok}
 
 test runt {a pulse that never crosses VDD/2 has width 0, count 0 and no delay} {
     set measured [figures runt.dat]

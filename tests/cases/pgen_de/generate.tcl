@@ -181,7 +181,7 @@ case startup.dat 1.2 $sharp 150e-12 170e-12 [dict create 0 $startup 1 $startup]
 # a bump of 0.3 VDD while the next CLK edge is under way, after it leaves its rail
 # (10 % at 37.5 ps into the 375 ps ramp) and before its 50 % point
 set coupled {list [pulse $vdd [expr {$time + $delay}] $width] [bump [expr {$time + 2e-9 - 187.5e-12 + 110e-12}] [expr {0.3 * $vdd}]]}
-case clk_coupling.dat 1.2 $slow 150e-12 170e-12 [dict create 4 $coupled]
+case clk_coupling.dat 1.2 $slow 150e-12 170e-12 [dict create 4 $coupled 5 $coupled]
 
 # garbled and short files
 set good [rows 1.2 [clk_vertices 1.2 $sharp] [p_vertices {}]]
