@@ -33,7 +33,7 @@ cwire_slow p_slow 0 3.46f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* a 5 ps step keeps the widths within 0.1 ps of a 1 ps step in a fifth of the time;
+* a 5 ps step keeps the widths within 0.2 ps of a 1 ps step in a fifth of the time;
 * a 2 ps step stopped at 17 ns with "timestep too small" at the typical corner
 tran 5p 33.5n
 
