@@ -186,11 +186,12 @@ proc pgen_de::measure {rows} {
             set next_start [last_before $clk_leaves_high $next_time]
         }
         if {$next_start eq "" || $next_start < $time} {
-            error "CLK edge at $next_time s does not start from a rail"
+            error "CLK edge at [format %.4e $next_time] s does not start from a rail"
         }
 
         # a second pulse on one edge is counted, and the width is that of the first;
-        # a pulse still high at the next CLK edge is measured to that edge
+        # a pulse still high at the next CLK edge is measured to that edge, and an
+        # edge without a pulse has width 0 and no delay
         set rises [between $p_rising $time $next_time]
         set falls [between $p_falling $time $next_time]
         dict lappend result pulses_$kind [llength $rises]

@@ -184,6 +184,7 @@ foreach {name message} {
     time_equal {*time_equal.dat: line 13: time 9.0500000000e-09 does not increase}
     time_back {*time_back.dat: line 13: time 9.0490000000e-09 does not increase}
     few_edges {2 falling CLK edges measured, fewer than 3}
+    clk_rail {CLK edge at 1.3014e-08 s does not start from a rail}
     no_such {*no_such.dat: no such file}
 } {
     test garbled_$name "the garbled file $name.dat fails" -body {

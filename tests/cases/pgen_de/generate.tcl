@@ -201,6 +201,9 @@ write_rows garbled/short.dat [lrange $good 0 4]
 write_rows garbled/time_equal.dat [linsert $good 10 $row]
 write_rows garbled/time_back.dat [linsert $good 11 [lreplace $row 0 0 [expr {[lindex $row 0] - 1e-12}]]]
 write_rows garbled/few_edges.dat $before_16ns
+set clk [clk_vertices 1.2 $sharp]
+set clk [lreplace $clk 12 13 [list [lindex $clk 12 0] 0.36] [list [lindex $clk 13 0] 0.36]]
+write_rows garbled/clk_rail.dat [rows 1.2 $clk [p_vertices {}]]
 write_rows missing/pgen_de_inv4.dat $good
 write_rows garbled_folder/pgen_de_inv4.dat $good
 write_rows garbled_folder/pgen_de_slow_clk.dat [lreplace $good 10 10 [lrange $row 0 2]]
