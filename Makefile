@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 TECH := tech/flick.magicrc tech/template.tcl tech/devices.tcl
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cells layouts extract signoff test tests clean
+.PHONY: all cells layouts extract lib views signoff pgen-check test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -42,8 +42,20 @@ extract: cells
 	@start=$$(date +%s); signoff extract signoff/flick.toml && \
 	echo "step extract: $$(( $$(date +%s) - start )) s"
 
+# Liberty at every corner of the specification, from the extracted netlists
+lib: extract
+	@start=$$(date +%s); rm -rf $(BUILD)/lib $(BUILD)/char && \
+	tclsh char/char.tcl signoff/flick.limits.toml $(BUILD)/extracted lef $(BUILD)/lib $(BUILD)/char && \
+	echo "step lib: $$(( $$(date +%s) - start )) s"
+
+# Verilog models with specify blocks from the typical Liberty
+views: lib
+	@start=$$(date +%s); rm -rf $(BUILD)/verilog && \
+	tclsh char/verilog.tcl $(BUILD)/lib/flick_typ_1p20V_25C.lib $(BUILD)/verilog && \
+	echo "step views: $$(( $$(date +%s) - start )) s"
+
 # the template probe is signed off for drc alone, in its own configuration
-signoff: extract
+signoff: views
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/template.toml --only drc || status=1; \
 	signoff run signoff/flick.toml || status=1; \
@@ -53,8 +65,13 @@ tests:
 	@start=$$(date +%s); tclsh tests/all.tcl && \
 	echo "step tests: $$(( $$(date +%s) - start )) s"
 
+# PGEN_DE's Liberty against what the pgen_de bench printed in the sign-off run
+pgen-check:
+	tclsh char/pgen_check.tcl $(BUILD)/lib $(BUILD)/signoff/flick/spec/pgen_de typ_1p20V_25C slow_1p08V_125C
+
 test: tests
 	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory pgen-check
 
 clean:
 	rm -rf build

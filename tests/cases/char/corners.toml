@@ -1,0 +1,9 @@
+kind = "cells"
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[spec]]
+name = "x"
