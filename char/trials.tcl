@@ -160,7 +160,7 @@ proc trials::constraint_stimulus {spec kind level enable_slew data_slew value su
     set setup_slew 50e-12
     # a push-out of 1% is under half a picosecond, and the dynamic node still drifts
     # long after P falls, so the measured P edge stays at one time in every trial
-    # and only the D edge moves; P is low for at least 1.2 ns before it rises
+    # and only the D edge moves; P is low for about 2 ns before it rises
     set falling [expr {$kind in {setup_falling hold_falling}}]
     set reach [expr {max([deck::ramp $enable_slew], [deck::ramp $data_slew]) / 2.0}]
     set span 1.5e-9

@@ -9,7 +9,7 @@ foreach part {measure corners deck pool search trials liberty cells} {
     source [file join $root char $part.tcl]
 }
 
-set work [file join $root build tests char_inv]
+set work [file join /tmp flick_char_inv_[pid]]
 file delete -force $work
 file mkdir [file join $work netlists]
 file copy -force [file join $root cells INV_1 INV_1.cdl] [file join $work netlists INV_1.spice]
@@ -71,4 +71,5 @@ test inv_second_simulation {INV_1 delays and slews agree with ngspice's own meas
     set result
 } {1 1 1 1}
 
+file delete -force $work
 cleanupTests
