@@ -213,6 +213,7 @@ proc main {argv} {
 # the boundaries found from each stored level, before the worse is taken
 proc write_constraints {path} {
     global constraint
+    file mkdir [file dirname $path]
     set chan [open $path w]
     foreach key [lsort [array names constraint]] {
         puts $chan "$key: $constraint($key)"
@@ -227,6 +228,9 @@ proc generator_loads {corner spec} {
     set name [dict get $corner name]
     set pin_load 0.0
     foreach storage $char_storage_cells {
+        if {![info exists capacitance($name,$storage)]} {
+            error "the rated load of a generator needs the P capacitance of $storage, which was not characterised"
+        }
         set pin_load [expr {max($pin_load, [liberty::pin_capacitance [dict get $capacitance($name,$storage) p]])}]
     }
     set full [expr {[dict get $spec rated_bits] * $pin_load + [dict get $spec rated_wire_um] * $char_wire_pf_per_um}]

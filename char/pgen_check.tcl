@@ -4,7 +4,7 @@
 #   tclsh char/pgen_check.tcl LIBDIR BENCHDIR CORNER...
 # BENCHDIR holds signoff's run folders of the bench, CORNER/post.log
 
-source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+source [file join [file dirname [file normalize [info script]]] summary.tcl]
 
 namespace eval pgen_check {
     # 10 to 90% time of the bench's slow CLK edge, as a 20 to 80% slew in ns
@@ -35,26 +35,9 @@ proc pgen_check::bench_figures {path} {
     return $figures
 }
 
-# linear interpolation of a table along its slews, at its last load
+# a table at a slew and at its last load
 proc pgen_check::at_slew {table slew} {
-    set slews [dict get $table index_1]
-    set column {}
-    foreach row [dict get $table rows] {
-        lappend column [lindex $row end]
-    }
-    if {$slew < [lindex $slews 0] || $slew > [lindex $slews end]} {
-        error "slew $slew ns is outside the table's [lindex $slews 0] to [lindex $slews end] ns"
-    }
-    for {set index 1} {$index < [llength $slews]} {incr index} {
-        set low [lindex $slews [expr {$index - 1}]]
-        set high [lindex $slews $index]
-        if {$slew <= $high} {
-            set share [expr {($slew - $low) / ($high - $low)}]
-            set a [lindex $column [expr {$index - 1}]]
-            set b [lindex $column $index]
-            return [expr {$a + $share * ($b - $a)}]
-        }
-    }
+    return [summary::lookup $table $slew [lindex [dict get $table index_2] end]]
 }
 
 # delays of the pulse's rise and width after each CLK edge, in ps, from the Liberty

@@ -126,6 +126,8 @@ A search has 8 steps and checks its bracket at both ends first. A bracket that w
 
 The falling-D hold is measured from Q = 0 alone. With Q already 1, DFFCD_1 does not discharge X, so a D that falls while P is still high pulls Q down with nothing to hold it, and no hold exists while P stays high. That hold is the pulse itself, and the block's hold rule (every path into a P-clocked D longer than the longest pulse and the skew) has to cover it.
 
+DFFEPDCO_1 precharges X through one 0.3 um PMOS against the long half of its keeper. In a probe deck on the extracted netlist, with D high and a 200 ps pulse, X came back to 90% of VDD 0.66 ns (typical) and 0.85 ns (slow) after P fell, and to 99% after 0.75 and 0.99 ns. A P that rises again sooner gives a slower fall of Q. The Liberty has no minimum low time of P yet, and the trials keep P low for longer than this.
+
 Pulse generator
 ---------------
 

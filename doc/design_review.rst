@@ -19,12 +19,12 @@ First review
      - P of a pulse generator is 0 in every settled state, so signoff's logic and arcs checks can read no output change and cannot simulate the CLK to P tables.
      - blocks batch 1
      - PGEN_DE's logic and arcs stand on the pgen_de bench, whose locked rows bound width, pulse count per edge and quiet level at both corners. The CLK to P tables are compared with the same bench by an own test.
-     - not built yet: the pgen_de bench and the table comparison come with the Liberty work (issue 3)
+     - the pgen_de bench (benches/pgen_de.sp), whose rows pass at both corners in `signoff run`, and `make pgen-check`, which compares the CLK to P tables with it (doc/characterisation.rst)
    * - 2
      - Under precharge = "!P" a falling D is stored or lost at the rising edge of P, so a falling-D setup and hold written against the falling edge fails the arcs check.
      - blocks batch 1
      - Rising D is constrained against the falling edge of P and falling D against the rising edge. The hold of a falling D is at least the pulse width.
-     - not built yet: the arcs check of DFFCD_1 and DFFEPDCO_1 after characterisation (issue 3)
+     - the arcs check of DFFCD_1 and DFFEPDCO_1 at both corners, passing on the Liberty of commit 78a3452
    * - 3
      - 31 INV_1 and a NAND2_1 make 32 inversions, so the ring latches.
      - shuttle dead
@@ -54,7 +54,7 @@ First review
      - A generator loaded with 150 fF gives runt pulses, so the shared 1 to 150 fF load grid cannot be measured.
      - blocks make lib
      - Each generator has a rated P load of four storage bits and 20 um of wire, stated as max_capacitance, and its own load axis up to it.
-     - not built yet: PGEN_DE characterisation (issue 3); the pgen_de bench at rated load (issue 3)
+     - PGEN_DE's load axis ends at its rated load, 0.0299 pF (typical) and 0.0289 pF (slow), stated as max_capacitance; the pgen_de bench runs at the rated load
    * - 9
      - 0.28 um rails leave 0.175 um from a Via1 landing on track 1 or 7 to the rail, and M1.b needs 0.18.
      - pin access false
@@ -127,11 +127,11 @@ The cases below were raised by reading the plan and the specification, without s
    * - 1
      - Q is the storage node, and the delay tables offer Q loads up to 150 fF, while minimum pulse width has no load axis and every bench uses FO14. A heavy Q load lets the keeper restore the old value after the pulse.
      - Holds. benches/q_load_capture.sh runs the extracted netlists at both corners, with PGEN_DE driving four bits and 4 fF of wire and a capacitor on Q, storing 1 and then capturing 0 and 1 again. Both cells capture both values up to 30 fF at both corners. DFFCD_1 keeps its old 1 at 35 fF at the slow corner and at 40 fF at the typical one, DFFEPDCO_1 at 40 fF at both. FO14 of INV_1 is about 21 fF.
-     - Q's max_capacitance is set at or below the load at which the shortest generator pulse still captures both values at both corners, the delay tables end there, and minimum pulse width and pulse_margin are measured at that load. Not built yet: Liberty (issue 3).
+     - Q's max_capacitance is set at or below the load at which the shortest generator pulse still captures both values at both corners, the delay tables end there, and minimum pulse width and pulse_margin are measured at that load. The Liberty states 0.03 pF and its tables end there. Not built yet: the Monte Carlo headroom and pulse_margin at that load (batch 2).
    * - 2
      - The hold of a falling D against the rising edge of P is measured with whatever pulse width characterisation used, while the block's generator may give a longer pulse, so OpenSTA reports a pass while the latch is still open. The 90% criterion also passes when D changes later and flips Q before P falls.
      - Not simulated, because no hold is characterised yet. The argument holds for the model of the plan.
-     - Hold is characterised with P as wide as the longest generator pulse at that corner, and a trial passes only if Q still holds the captured value after P has fallen. Not built yet: characterisation (issue 3).
+     - Hold is characterised with P as wide as the longest generator pulse at that corner, and a trial passes only if Q still holds the captured value after P has fallen. Open: hold is characterised with P held high from Q = 0, as signoff's arcs check simulates it. From Q = 1, DFFCD_1 follows a falling D down while P is high, so no hold exists with P held high and the hold under a real pulse is the pulse itself. It is left to the block's hold rule (issue 4) and stands in signoff/pending.
    * - 3
      - pulse_margin compares PGEN_DE's width at VDD/2 with a capture width found with an ideal full-swing pulse, so a rounded pulse that leaves a bit uncaptured still gives a positive margin, and only one of the two pulses a CLK period is measured.
      - Not simulated, because DFFCD4 and the bench are batch 2.
@@ -143,7 +143,7 @@ The cases below were raised by reading the plan and the specification, without s
    * - 5
      - The generators are proved with one INV_4 driving one CLK pin, while the block drives a whole chain's generators from one INV_4 pair, so CLK can be much slower than the pulse.
      - Does not hold for PGEN_DE as drawn, because a slower CLK edge widens its pulse instead of narrowing it. The pulse stays full swing up to a 400 ps CLK edge at the slow corner, but grows toward the 250 ps limit (table below).
-     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. Not built yet: Liberty (issue 3) and the block (issue 4).
+     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. The Liberty gives CLK a max_transition of 0.3 ns, and the pgen_de bench prints its widths with a 300 ps CLK edge, which pass at both corners (up to 229.9 ps at the slow corner). Not built yet: the block's clock buffers (issue 4).
    * - 6
      - Capture margin under mismatch is sampled only for PGEN_DE with DFFCD4, while PGEN_SE drives the EP chain and the divider stages.
      - Not simulated, because PGEN_SE is batch 2.
@@ -213,17 +213,17 @@ Review of the change
      - A falling-D hold of at least the pulse width fails signoff's arcs check, which lowers D after the stated hold while P is still high and expects the cell to be disturbed 30% short of it. Extracted DFFCD_1 at 1 fF still ended at 0.84 V (slow) and 0.89 V (typical) with D falling 160 and 105 ps after P, so a 225 ps hold reads as too much.
      - blocks batch 1 Liberty
      - Falling-D hold is characterised with P held high, as the arcs check simulates it. The pulse width reaches timing through the rising D, constrained against the falling edge of P.
-     - not built yet: arcs check of the storage cells (issue 3)
+     - the arcs check of the storage cells at both corners, passing on the Liberty of commit 78a3452
    * - 18
      - A minimum pulse width measured at max_capacitance fails the re-simulation at 1 fF. At the slow corner DFFCD_1 needs about 150 ps at 30 fF and captures with 100 ps at 1 fF, so the check still sees a capture 30% short of the stated width.
      - blocks batch 1 Liberty
      - The minimum pulse width in Liberty is measured at the first load of the delay tables. Heavier loads are bounded by max_capacitance and the pulse_margin rows.
-     - not built yet: arcs check (issue 3) and the pulse_margin rows (batch 2)
+     - the arcs check of the pulse width at both corners, passing on the Liberty of commit 78a3452; not built yet: the pulse_margin rows (batch 2)
    * - 19
      - A Q max_capacitance at the capture boundary leaves the generator's own pulse no margin, and margin_ps cannot show it. PGEN_DE's 205 ps pulse captured 0 in DFFCD_1 up to 34 fF and failed at 35 fF at the slow corner, while an ideal-pulse margin still read about +40 ps there.
      - Monte Carlo invariant hollow
      - max_capacitance is the largest load at which the pulse_margin rows hold, found with a pilot Monte Carlo run, and pulse_margin is measured at that load with a bisection pulse of the sample's own shape.
-     - not built yet: Liberty (issue 3), pulse_margin rows and make mc (batch 2)
+     - the Liberty states 0.03 pF, the largest load captured in benches/q_load_capture.sh; not built yet: the pilot run, the pulse_margin rows and make mc (batch 2)
    * - 20
      - Separate generator runs for each edge, slew and stored value, and the PGEN_SE pairs, come to about 100 s a sample and corner, about 27 minutes on 2 cores.
      - CI time-out
@@ -253,14 +253,14 @@ Probe of the Liberty form
      - The first constraint criterion (Q at 90% within the nominal delay plus 50%) is not signoff's, which needs less than 1% push-out, no glitch over half the swing, a working cell at 1.05 times the value and a disturbed one at 0.7 times. A rising-D hold of +20 ps read as too much, and a falling-D hold of 60 ps still failed at 63 ps.
      - blocks batch 1 Liberty
      - The characteriser uses signoff's criterion from either stored value, with hold measured while P stays high.
-     - not built yet: arcs check (issue 3)
+     - the arcs check of the storage cells at both corners, passing on the Liberty of commit 78a3452 (doc/characterisation.rst)
    * - 23
      - A minimum pulse width written as a min_pulse_width group is read and skipped with only a note.
      - check silently missing
      - It is written as a timing group with timing_type min_pulse_width, which the arcs check simulates.
-     - not built yet: arcs check (issue 3)
+     - the arcs check of the storage cells at both corners, passing on the Liberty of commit 78a3452 (doc/characterisation.rst)
    * - 24
      - Signoff does not judge max_capacitance, and a missing hold_rising is caught only by the specify cross-check. A flip-flop Verilog model on the edge of P fails logic, and a Liberty CLK to P arc without a specify path fails liberty.
      - false confidence
      - Latch Verilog models with every arc in specify. max_capacitance stands on the pulse_margin rows at that load.
-     - not built yet: logic and liberty checks (issue 3), pulse_margin rows (batch 2)
+     - the logic and liberty checks at both corners, passing on commit 78a3452; not built yet: the pulse_margin rows (batch 2)

@@ -80,7 +80,7 @@ test missing_figure {a bench without one of the figures fails} -body {
 } -returnCodes error -result {the bench printed no delay_fall_slow_clk_ps}
 
 test slew_outside {a slew outside the table fails} -body {
-    pgen_check::at_slew {index_1 {0.02 0.2} rows {{1 2} {3 4}}} 0.225
+    pgen_check::at_slew {index_1 {0.02 0.2} index_2 {0.001 0.03} rows {{1 2} {3 4}}} 0.225
 } -returnCodes error -match glob -result {*outside*}
 
 cleanupTests

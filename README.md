@@ -31,19 +31,35 @@ The row geometry is kept in tech/template.tcl, and every layout script and the L
 
 ## Building and sign-off
 
-The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, ngspice, Tcl, GNU make and the sign-off command `signoff`, which judges what the project builds.
+The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, Tcl, GNU make and the sign-off command `signoff`, which judges what the project builds.
 
 | command | what it does |
 | --- | --- |
-| `make` | draws every cell with Magic, writes GDS and LEF under build/, extracts the netlists and runs `signoff run signoff/flick.toml` |
-| `make test` | runs the project's own tests, then `make` |
+| `make` | draws every cell with Magic, writes GDS and LEF under build/, extracts the netlists, characterises the cells, writes the Verilog models and runs `signoff run signoff/flick.toml` |
+| `make lib` | characterises every cell at both corners into build/lib/ |
+| `make views` | writes the Verilog models into build/verilog/ from the typical Liberty |
+| `make pgen-check` | compares PGEN_DE's Liberty with the pgen_de bench of the last sign-off run |
+| `make test` | runs the project's own tests, then `make` and `make pgen-check` |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items that are not met yet are listed in signoff/pending with their reasons, and CI prints that list. The template probe (TEMPLATE_PROBE) is signed off for DRC alone in signoff/template.toml.
+
+## Views
+
+| view | source | committed |
+| --- | --- | --- |
+| layout | cells/NAME/NAME.tcl, drawn by Magic | the script |
+| schematic | cells/NAME/NAME.cdl | yes |
+| LEF | Magic's lef write with the template's site | lef/NAME.lef |
+| Liberty | char/char.tcl on the extracted netlists, typical and slow corners | lib/flick_typ_1p20V_25C.lib, lib/flick_slow_1p08V_125C.lib |
+| Verilog | char/verilog.tcl from the typical Liberty | cells/NAME/NAME.v |
+
+The committed LEF, Liberty and Verilog must equal the ones that `make` builds, which signoff's rebuilt check compares. After a change, copy build/lef/, build/lib/ and build/verilog/NAME/NAME.v over them. The characterisation and its figures are described in doc/characterisation.rst, and the Liberty form of PGEN_DE's arcs in doc/liberty_pulse_clocks.rst.
 
 ## Benches
 
 | bench | what it runs |
 | --- | --- |
+| benches/pgen_de.sp | the pgen_de bench of signoff/flick.toml: PGEN_DE at its rated load of four DFFCD_1 P pins and 20 um of wire, CLK from INV_4 and from a 300 ps edge, measured by benches/pgen_de_measure.tcl |
 | benches/schematic_stream.sp | the paper's set-up (inverter-driven D and CLK, FO14 load, PGEN_DE at 125 MHz) on the schematics, with the 16-cycle stream and the patterns 1010, 1111 and 0000 |
 | benches/stream_extracted.sh | the same deck on the netlists that `signoff extract` writes, at the typical or the slow corner |
 | benches/pgen_de_extracted.sh | PGEN_DE's pulse width, delay, peak and count per edge at 28.5 fF, and with slow CLK edges |
