@@ -94,13 +94,22 @@ proc pool::log_problem {path} {
     set chan [open $path r]
     set text [read $chan]
     close $chan
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|singular matrix|simulation\(s\) aborted|fatal} $line]} {
-            return "log says: [string trim $line]"
-        }
+    set problem [output_problem $text]
+    if {$problem ne ""} {
+        return "log says: $problem"
     }
     if {![regexp {ngspice-\d+ done} $text]} {
         return "log has no normal end"
+    }
+    return {}
+}
+
+# the first line of ngspice's output that reports an error or a failed analysis
+proc pool::output_problem {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|timestep too small|singular matrix|aborted|fatal} $line]} {
+            return [string trim $line]
+        }
     }
     return {}
 }
@@ -190,10 +199,9 @@ proc pool::session_wait {chan} {
     if {$status ne "ok"} {
         error "ngspice in [dict get $sessions($chan) folder]: $text"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|timestep too small|singular matrix|aborted|fatal} $line]} {
-            error "ngspice in [dict get $sessions($chan) folder]: [string trim $line]"
-        }
+    set problem [output_problem $text]
+    if {$problem ne ""} {
+        error "ngspice in [dict get $sessions($chan) folder]: $problem"
     }
 }
 

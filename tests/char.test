@@ -88,6 +88,18 @@ test log_missing {a missing log is a failure} {
     pool::log_problem [file join $cases none.log]
 } {no log}
 
+test session_error {an error in a session's output is found} {
+    pool::output_problem "ngspice 43 -> wrdata trial1.txt v(q)\nError: no such vector q\nflick-done-2"
+} {Error: no such vector q}
+
+test session_step {a failed time step in a session's output is found} {
+    pool::output_problem "doAnalyses: TRAN:  Timestep too small; time = 5.5e-09\nflick-done-3"
+} {doAnalyses: TRAN:  Timestep too small; time = 5.5e-09}
+
+test session_clean {a session's output without an error passes} {
+    pool::output_problem "ngspice 12 -> tran 1e-12 4e-09 0 1e-11\nNo. of Data Rows : 412\nflick-done-4"
+} {}
+
 test log_clean {a clean log passes} {
     pool::log_problem [file join $cases clean.log]
 } {}
