@@ -10,28 +10,34 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
      - plan's estimate (2 cores)
      - measured (2 cores)
    * - project tests (tests/all.tcl)
-     - 2 min
+     - 1 min, with layout and extraction
      - 3 s
    * - layout and LEF of every cell, pin access
-     - 2 min
+     -
      - 4 s
    * - extraction (`signoff extract`)
-     - 2 min
+     -
      - 3 s
    * - characterisation, both corners (`make lib`)
-     - 12 min
+     - 10 min
      - 1112 s
    * - Verilog models (`make views`)
      -
      - 0 s
    * - block place and route, GDS
-     - 8 min
+     - 6 min
      - not built yet
-   * - `signoff run`, template probe and library
-     - 25 min
+   * - `signoff run`, template probe and library, without samples
+     - 10 min
      - 126 s
+   * - Monte Carlo rows, 16 samples at two corners
+     - 20 min
+     - not built yet
+   * - faults
+     - 5 min
+     - not built yet
    * - whole .ci/run
-     - 60 min
+     - 52 min, and at most 60
      - 1248 s
 
-Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 12 minutes by about half. On this machine's 8 cores, with 7 processes at a time, the same work took 299 s. The signoff figure holds the drawn checks, the logic, liberty and arcs checks and the pgen_de bench, with no block or fault yet.
+Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 10 minutes by more than 8 minutes, which signoff/pending lists. On this machine's 8 cores, with 7 processes at a time, the same work took 299 s. The signoff figure holds the drawn checks, the logic, liberty and arcs checks and the pgen_de bench, with no block or fault yet.
