@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# characterise the library at every corner of the specification and write one
-# Liberty file per corner:
-#   tclsh char/char.tcl ?-jobs N? ?-cells LIST? LIMITS NETLISTS LEF OUTDIR WORKDIR
+# usage: tclsh char/char.tcl ?-jobs N? ?-cells LIST? LIMITS NETLISTS LEF OUTDIR WORKDIR
 
 set here [file dirname [file normalize [info script]]]
 foreach part {measure corners deck pool search trials liberty cells} {

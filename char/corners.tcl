@@ -1,5 +1,3 @@
-# the corners of the locked specification, read from its [[corner]] tables
-
 namespace eval corners {}
 
 proc corners::read {path} {

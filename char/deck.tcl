@@ -1,5 +1,3 @@
-# ngspice decks of the characteriser: straight-ramp sources and one deck per job
-
 namespace eval deck {}
 
 # a full ramp whose 20 to 80 percent time is slew

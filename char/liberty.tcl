@@ -1,5 +1,3 @@
-# Liberty of one corner from the characterisation results
-
 namespace eval liberty {}
 
 # a pin's capacitance from its charge-over-swing figures (pF): the middle of

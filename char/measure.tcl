@@ -1,6 +1,3 @@
-# waveform files written by ngspice's wrdata (wr_singlescale, wr_vecnames), and the
-# crossings, delays, slews and charges taken from them
-
 namespace eval wave {}
 
 proc wave::read {path} {

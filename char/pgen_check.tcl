@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# PGEN_DE's Liberty against the pgen_de bench, at the bench's 300 ps CLK edge
-# (225 ps from 20 to 80%) and the rated load, the last of the table's loads:
-#   tclsh char/pgen_check.tcl LIBDIR BENCHDIR CORNER...
+# usage: tclsh char/pgen_check.tcl LIBDIR BENCHDIR CORNER...
 # BENCHDIR holds signoff's run folders of the bench, CORNER/post.log
 
 source [file join [file dirname [file normalize [info script]]] summary.tcl]

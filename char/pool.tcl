@@ -1,6 +1,3 @@
-# a pool of single-threaded ngspice jobs, each in its own run folder; a job is
-# started from a coroutine, which resumes with the job's folder when ngspice ends
-
 namespace eval pool {
     variable limit 2
     variable running 0
@@ -25,8 +22,7 @@ proc pool::configure {jobs init} {
     set spiceinit $init
 }
 
-# called from a coroutine: writes nothing, runs the deck already in folder, and
-# returns the folder once ngspice has finished
+# called from a coroutine, which yields until ngspice has run the deck in folder
 proc pool::run {folder} {
     variable queue
     lappend queue [list $folder [info coroutine]]

@@ -1,9 +1,7 @@
-# bisection of a constraint: trial is a command prefix called with a value (ns),
-# returning 1 where the cell works and 0 where it is disturbed; the cell must
-# work at the upper end of the bracket and be disturbed at the lower end
-
 namespace eval search {}
 
+# trial is called with a value and returns 1 where the cell works, 0 where it is
+# disturbed; the cell must work at the upper end and be disturbed at the lower
 proc search::bisect {trial lower upper steps} {
     if {!($lower < $upper)} {
         error "empty bracket $lower to $upper"

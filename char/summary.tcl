@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# clock-to-output delay, setup, hold and pulse width of a storage cell from a
-# Liberty file, at one input slew and one load, for the datasheets and the notes:
-#   tclsh char/summary.tcl LIBERTY CELL CLOCK SLEW_NS LOAD_PF
+# usage: tclsh char/summary.tcl LIBERTY CELL CLOCK SLEW_NS LOAD_PF
 
 source [file join [file dirname [file normalize [info script]]] verilog.tcl]
 

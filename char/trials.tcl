@@ -1,6 +1,4 @@
-# the stimuli and measurements of each table: delay and slew runs, constraint
-# trials and capacitance runs, one ngspice job each; times here are in seconds,
-# slews and loads as the tables give them (ns, pF)
+# times in seconds; slews in ns and loads in pF, as the tables give them
 
 namespace eval trials {
     variable work build/char
