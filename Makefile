@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 TECH := tech/flick.magicrc tech/template.tcl tech/devices.tcl
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all cells layouts extract lib views signoff pgen-check test tests clean
+.PHONY: all cells layouts extract lib views block signoff pgen-check test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -54,8 +54,14 @@ views: lib
 	tclsh char/verilog.tcl $(BUILD)/lib/flick_typ_1p20V_25C.lib $(BUILD)/verilog && \
 	echo "step views: $$(( $$(date +%s) - start )) s"
 
+# the first routed block, from the committed LEF and Liberty and the cells' GDS
+block: cells
+	@start=$$(date +%s); rm -rf $(BUILD)/block && mkdir -p $(BUILD)/block && \
+	{ openroad -exit -no_init block/flow.tcl >$(BUILD)/block/flow.log 2>&1 || { tail -30 $(BUILD)/block/flow.log; exit 1; }; } && \
+	echo "step block: $$(( $$(date +%s) - start )) s"
+
 # the template probe is signed off for drc alone, in its own configuration
-signoff: views
+signoff: views block
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/template.toml --only drc || status=1; \
 	signoff run signoff/flick.toml || status=1; \
