@@ -48,6 +48,7 @@ foreach inst [$block getInsts] {
         error "[$inst getName] is not in the row plan"
     }
 }
-check_placement -verbose
 
 place_pins -hor_layers [lindex $block::pin_layers 0] -ver_layers [lindex $block::pin_layers 1]
+check_placement -verbose
+puts "placement: [llength [$block getInsts]] instances in [llength [$block getRows]] rows, legal"

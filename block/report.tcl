@@ -83,6 +83,10 @@ foreach corner [dict keys $block::corners] {
             [$vertex slew_scenes_string fall [list $scene] max 0 1]]
     }
 }
+
+# antennas, which signoff's routed check leaves out
+check_antennas
+puts $report "antenna violations [ant::antenna_violation_count]"
 close $report
 
 # pins over the Liberty's limits
