@@ -20,8 +20,13 @@ proc block::box {rect} {
 # floorplan
 puts $report "die [block::box [$block getDieArea]] um"
 puts $report "core [block::box [$block getCoreArea]] um"
+set rows [dict create]
+foreach row [$block getRows] {
+    dict set rows [$row getName] $row
+}
 set row_area 0.0
-foreach row [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]] {
+foreach name [lsort -dictionary [dict keys $rows]] {
+    set row [dict get $rows $name]
     set box [$row getBBox]
     set row_area [expr {$row_area + [ord::dbu_to_microns [$box dx]] * [ord::dbu_to_microns [$box dy]]}]
     puts $report "row [$row getName] [$row getOrient] [$row getSiteCount] sites, [block::box $box] um"
