@@ -44,7 +44,7 @@ First review
      - The routed block left out INV_4 and TIELO, and signoff's routed check requires every row cell. The first block named batch 2 cells.
      - CI fails
      - INV_4 buffers each clock pad and TIELO holds the CD low chain. The first block uses batch 1 cells only, with INV_1 pairs as hold delay.
-     - not built yet: routed check on the first block (issue 4)
+     - signoff's routed check on the first block, which uses all five batch 1 row cells and passes on commit f08c362 ("Routed block", Sign-off); the shuttle's INV_4 and TIELO come with batch 2
    * - 7
      - Characterisation as first planned was about 3,800 transients a corner, and 30 samples at two corners about 38 minutes, against a CI budget of 60 minutes on 2 cores.
      - CI time-out
@@ -84,7 +84,7 @@ First review
 Routing probe
 -------------
 
-The findings below come from a trial block of the batch 1 cells recorded in "Design review of the plan" (Routing probe of the batch 1 cells). That block was placed and routed in OpenROAD with the committed LEF and no Liberty, routed without detailed-route violations and with an access point on every pin, and then failed signoff's routed check. The trial block is not part of this repository, and the project's own first block comes with issue 4.
+The findings below come from a trial block of the batch 1 cells recorded in "Design review of the plan" (Routing probe of the batch 1 cells). That block was placed and routed in OpenROAD with the committed LEF and no Liberty, routed without detailed-route violations and with an access point on every pin, and then failed signoff's routed check. The trial block is not part of this repository. The project's own first block is described in "Routed block".
 
 .. list-table::
    :header-rows: 1
@@ -99,17 +99,17 @@ The findings below come from a trial block of the batch 1 cells recorded in "Des
      - Detailed placement left empty sites. At each gap the neighbouring cells gave NW.c and pSD.b errors, and a DFFEPDCO_1 1.44 um from its TAP had a NWell with no tie (LVS, LU.a, NW.b1). TAP is three sites wide and cannot fill a narrower gap, and FILL is a batch 2 cell.
      - routed check fails
      - The first block places its cells in chain order with no empty site, with a TAP at both ends of every row and after at most 36 um. FILL fills the gaps of an ordinary placement from batch 2 on.
-     - not built yet: routed check on the first block (issue 4)
+     - the row plan's tests (a run of exactly 36 um, one site past it, a cell wider than the pitch), and signoff's routed check on the first block, passing on commit f08c362 ("Routed block", Rows and placement)
    * - 15
      - The block's rail via stacks put a 0.29 um Metal2 pad on each rail, 0.145 um into the row. DFFCD_1's Metal2 reached y = 3.085 um and PGEN_DE's 0.32 and 3.04 um, so M2.b (0.21 um) failed at three stacks. The router reports nothing, because the stacks are fixed.
      - routed check fails
      - Cell Metal2 stays between y = 0.36 and 3.00 um, kept in tech/template.tcl. DFFCD_1's D and QB vias were moved inside the band. PGEN_DE now has six Metal2 tracks at the least pitch in place of seven on the pin grid, with Z's NMOS contacts rising on Metal1 to the Z track.
-     - the band check of tech/pin_access.tcl on every LEF that make cells writes, with its tests (a shape at each edge of the band, 5 nm beyond each edge, a garbled RECT); the committed LEF equals the built one through signoff's rebuilt check; routed check not built yet (issue 4)
+     - the band check of tech/pin_access.tcl on every LEF that make cells writes, with its tests (a shape at each edge of the band, 5 nm beyond each edge, a garbled RECT); the committed LEF equals the built one through signoff's rebuilt check; signoff's routed check on the first block, whose stack pads keep 0.215 um from the band, passes on commit f08c362 ("Routed block", Power grid)
    * - 16
      - The kit's ORFS platform files are made for its 3.78 um row. Their 0.44 um Metal1 follow-pins gave 139 M1.b errors, their strap pitch failed on a small core (PDN-0185), and their Metal1 tracks every 0.48 um put only 1 of 54 access points on Flick's pin grid.
      - routed check fails
      - The block flow writes its tracks (Metal1 at y = 0.42 k, Metal2 at x = 0.24 + 0.48 n) and its power grid (0.26 um rails, straps sized to the core) from tech/template.tcl.
-     - not built yet: routed check on the first block (issue 4)
+     - signoff's routed check on the first block, passing on commit f08c362 with no detailed-route violation ("Routed block", Tracks and Power grid)
 
 Second review
 -------------
@@ -143,7 +143,7 @@ The cases below were raised by reading the plan and the specification, without s
    * - 5
      - The generators are proved with one INV_4 driving one CLK pin, while the block drives a whole chain's generators from one INV_4 pair, so CLK can be much slower than the pulse.
      - Does not hold for PGEN_DE as drawn, because a slower CLK edge widens its pulse instead of narrowing it. The pulse stays full swing up to a 400 ps CLK edge at the slow corner, but grows toward the 250 ps limit (table below).
-     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. The Liberty gives CLK a max_transition of 0.3 ns, and the pgen_de bench prints its widths with a 300 ps CLK edge, which pass at both corners (up to 229.9 ps at the slow corner). Not built yet: the block's clock buffers (issue 4).
+     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. The Liberty gives CLK a max_transition of 0.3 ns, and the pgen_de bench prints its widths with a 300 ps CLK edge, which pass at both corners (up to 229.9 ps at the slow corner). The first block gives every CLK pin its own INV_1, which with an ideal edge at the clock port gives 178.3 ps at the slow corner ("Routed block", Figures). Not built yet: the shuttle's INV_4 pairs from the clock pads (batch 2).
    * - 6
      - Capture margin under mismatch is sampled only for PGEN_DE with DFFCD4, while PGEN_SE drives the EP chain and the divider stages.
      - Not simulated, because PGEN_SE is batch 2.

@@ -31,13 +31,14 @@ The row geometry is kept in tech/template.tcl, and every layout script and the L
 
 ## Building and sign-off
 
-The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, ngspice, Icarus Verilog, OpenSTA, Tcl, GNU make and the sign-off command `signoff`, which judges what the project builds.
+The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, OpenROAD, ngspice, Icarus Verilog, OpenSTA, Tcl, GNU make and the sign-off command `signoff`, which judges what the project builds.
 
 | command | what it does |
 | --- | --- |
-| `make` | draws every cell with Magic, writes GDS and LEF under build/, extracts the netlists, characterises the cells, writes the Verilog models and runs `signoff run signoff/flick.toml` |
+| `make` | draws every cell with Magic, writes GDS and LEF under build/, extracts the netlists, characterises the cells, writes the Verilog models, routes the block and runs `signoff run signoff/flick.toml` |
 | `make lib` | characterises every cell at both corners into build/lib/ |
 | `make views` | writes the Verilog models into build/verilog/ from the typical Liberty |
+| `make block` | places and routes the block of the batch 1 cells in OpenROAD and streams its GDS with KLayout, into build/block/ |
 | `make pgen-check` | compares PGEN_DE's Liberty with the pgen_de bench of the last sign-off run |
 | `make test` | runs the project's own tests, then `make` and `make pgen-check` |
 
@@ -54,6 +55,10 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items that ar
 | Verilog | char/verilog.tcl from the typical Liberty | cells/NAME/NAME.v |
 
 The committed LEF, Liberty and Verilog must equal the ones that `make` builds, which signoff's rebuilt check compares. After a change, copy build/lef/, build/lib/ and build/verilog/NAME/NAME.v over them. The characterisation and its figures are described in doc/characterisation.rst, and the Liberty form of PGEN_DE's arcs in doc/liberty_pulse_clocks.rst.
+
+## Routed block
+
+The block in block/ holds two 16-bit shift registers, one of DFFCD_1 and one of DFFEPDCO_1, on four PGEN_DE each, with INV_1 pairs as hold delay and one INV_1 driving each generator's CLK. Its netlist block/flick_block.v is written by block/generate.tcl. The OpenROAD flow places the cells in chain order in rows packed without a gap, with TAP at both row ends and at most every 36 um, and takes its tracks and power grid from tech/template.tcl. It is signoff's routed block. Its design and figures are described in the document "Routed block".
 
 ## Benches
 
