@@ -60,8 +60,25 @@ block: cells
 	{ openroad -exit -no_init block/flow.tcl >$(BUILD)/block/flow.log 2>&1 || { tail -30 $(BUILD)/block/flow.log; exit 1; }; } && \
 	echo "step block: $$(( $$(date +%s) - start )) s"
 
+# OpenSTA on the routed block, one corner a run, and the hold rule of every
+# P-clocked D; the build fails on a path that the rule does not hold
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+timing: block
+	@start=$$(date +%s); rm -rf $(BUILD)/timing && mkdir -p $(BUILD)/timing && \
+	for corner in $(CORNERS); do \
+	  FLICK_CORNER=$$corner FLICK_BLOCK_NETLIST=$(BUILD)/block/flick_block.v \
+	  FLICK_BLOCK_SPEF=$(BUILD)/block/flick_block.spef FLICK_TIMING_DIR=$(BUILD)/timing \
+	  sta -no_init -exit block/timing.tcl >$(BUILD)/timing/sta.$$corner.log 2>&1 || \
+	  { tail -20 $(BUILD)/timing/sta.$$corner.log; exit 1; }; \
+	  grep -q "^timing reports for $$corner written" $(BUILD)/timing/sta.$$corner.log || \
+	  { tail -20 $(BUILD)/timing/sta.$$corner.log; exit 1; }; \
+	done && \
+	tclsh block/hold_rule.tcl $(foreach c,$(CORNERS),$(c):$(BUILD)/timing/$(c).hold.json) >$(BUILD)/timing/hold_rule.txt; \
+	status=$$?; grep "^least" $(BUILD)/timing/hold_rule.txt; \
+	echo "step timing: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # the template probe is signed off for drc alone, in its own configuration
-signoff: views block
+signoff: views timing
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/template.toml --only drc || status=1; \
 	signoff run signoff/flick.toml || status=1; \

@@ -2,6 +2,9 @@
 set chains {cd DFFCD_1 ep DFFEPDCO_1}
 set bits 16
 set bits_per_generator 4
+# inverters of hold delay between consecutive bits, in pairs; one pair left the
+# hold rule 12 ps (typical) and 23 ps (slow) short on the routed block
+set hold_inverters 4
 
 set out [lindex $argv 0]
 if {$out eq ""} {
@@ -34,16 +37,20 @@ foreach {chain cell} $chains {
         lappend wires clk_${chain}_$g p_${chain}_$g
     }
 
-    # shift register, an inverter pair of hold delay between consecutive bits
+    # shift register, inverter pairs of hold delay between consecutive bits
     for {set i 0} {$i < $bits} {incr i} {
         if {$i == 0} {
             set d d_$chain
         } else {
             set d d_${chain}_$i
-            set q q_${chain}_[expr {$i - 1}]
-            lappend lines "  INV_1 hold_${chain}_${i}_a (.A($q), .Y(hold_${chain}_$i));"
-            lappend lines "  INV_1 hold_${chain}_${i}_b (.A(hold_${chain}_$i), .Y($d));"
-            lappend wires hold_${chain}_$i $d
+            set from q_${chain}_[expr {$i - 1}]
+            for {set k 0} {$k < $hold_inverters} {incr k} {
+                set name hold_${chain}_${i}_[string index abcdefghijklmnop $k]
+                set to [expr {$k == $hold_inverters - 1 ? $d : $name}]
+                lappend lines "  INV_1 $name (.A($from), .Y($to));"
+                lappend wires $to
+                set from $to
+            }
         }
         if {$i == $bits - 1} {
             set q q_$chain

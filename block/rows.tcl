@@ -81,8 +81,18 @@ proc rows::read_instances {file} {
     return $instances
 }
 
-# instance names of each row in chain order: the hold pair into a group's first bit,
-# the clock inverters, the generator, then its bits with their hold pairs
+# the hold inverters into bit i of a chain, a, b, c and on, an even number of them
+proc rows::hold_inverters {cells chain i} {
+    set count [llength [dict keys $cells hold_${chain}_${i}_*]]
+    set names {}
+    for {set k 0} {$k < max($count, 1) || $k % 2} {incr k} {
+        lappend names hold_${chain}_${i}_[string index abcdefghijklmnop $k]
+    }
+    return $names
+}
+
+# instance names of each row in chain order: the hold inverters into a group's first
+# bit, the clock inverters, the generator, then its bits with their hold inverters
 proc rows::groups {instances} {
     set cells [dict create]
     set chains {}
@@ -114,12 +124,12 @@ proc rows::groups {instances} {
             if {$g == 0} {
                 lappend row clkbuf_${chain}_root
             } else {
-                lappend row hold_${chain}_${first}_a hold_${chain}_${first}_b
+                lappend row {*}[hold_inverters $cells $chain $first]
             }
             lappend row clkbuf_${chain}_$g gen_${chain}_$g
             for {set i $first} {$i < $first + $group} {incr i} {
                 if {$i > $first} {
-                    lappend row hold_${chain}_${i}_a hold_${chain}_${i}_b
+                    lappend row {*}[hold_inverters $cells $chain $i]
                 }
                 lappend row bit_${chain}_$i
             }

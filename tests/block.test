@@ -120,7 +120,7 @@ test netlist_cells {the block holds every row cell but TAP, which the flow place
         dict incr counts [lindex $instance 1]
     }
     lsort -stride 2 $counts
-} {DFFCD_1 16 DFFEPDCO_1 16 INV_1 70 PGEN_DE 8}
+} {DFFCD_1 16 DFFEPDCO_1 16 INV_1 130 PGEN_DE 8}
 
 test block_rows {every row of the block is packed, with TAPs at both ends and at most 36 um between} {
     set sizes [rows::read_sizes [glob [file join $root lef {[A-Z]*.lef}]]]
