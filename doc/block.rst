@@ -21,8 +21,8 @@ The structural netlist block/flick_block.v is written by ``tclsh block/generate.
      - 16 DFFEPDCO_1, grouped in the same way
      - bit_ep_0 to bit_ep_15, gen_ep_0 to gen_ep_3
    * - hold delay
-     - an INV_1 pair from Q of bit i−1 to D of bit i
-     - hold_X_i_a, hold_X_i_b
+     - two INV_1 pairs in a string from Q of bit i−1 to D of bit i
+     - hold_X_i_a to hold_X_i_d
    * - clock
      - one INV_1 from the clock port, then one INV_1 for each generator, which drives only that generator's CLK
      - clkbuf_X_root, clkbuf_X_0 to clkbuf_X_3
@@ -79,7 +79,7 @@ Detailed routing runs with two threads, the cores of the CI machine, and gave th
 Rows and placement
 ------------------
 
-Each generator group is one row, placed in chain order from the left. A row starts with the hold pair into the group's first bit, or with the root clock inverter in a chain's first row, followed by the group's clock inverter, the generator, and the four bits with a hold pair before each bit but the first. TAP is placed at both ends of every row and in front of any cell that would take the run of cells since the last TAP past template::tap_pitch (36 um, 75 sites). Every row is packed with no empty site, and the rows end at different x. Row R lies 3.36 R um above the core's lower edge, even rows in orientation R0 and odd rows in MX, so that neighbouring rows share a rail. Instances are placed FIRM (FIXED in the DEF), the I/O pins are placed by place_pins on Metal3 and Metal2, and check_placement must pass.
+Each generator group is one row, placed in chain order from the left. A row starts with the hold inverters into the group's first bit, or with the root clock inverter in a chain's first row, followed by the group's clock inverter, the generator, and the four bits with their hold inverters before each bit but the first. TAP is placed at both ends of every row and in front of any cell that would take the run of cells since the last TAP past template::tap_pitch (36 um, 75 sites). Every row is packed with no empty site, and the rows end at different x. Row R lies 3.36 R um above the core's lower edge, even rows in orientation R0 and odd rows in MX, so that neighbouring rows share a rail. Instances are placed FIRM (FIXED in the DEF), the I/O pins are placed by place_pins on Metal3 and Metal2, and check_placement must pass.
 
 .. list-table::
    :header-rows: 1
@@ -90,20 +90,20 @@ Each generator group is one row, placed in chain order from the left. A row star
      - TAPs at site
    * - 0
      - CD chain, generator 0
-     - 130
-     - 0, 78, 127
+     - 148
+     - 0, 67, 145
    * - 1 to 3
      - CD chain, generators 1 to 3
-     - 133
-     - 0, 64, 130
+     - 157
+     - 0, 76, 154
    * - 4
      - EP chain, generator 0
-     - 126
-     - 0, 76, 123
+     - 144
+     - 0, 66, 141
    * - 5 to 7
      - EP chain, generators 1 to 3
-     - 129
-     - 0, 63, 126
+     - 153
+     - 0, 75, 150
 
 The core is as wide as the longest row and as high as the rows. The die adds 7 sites (3.36 um) on the left and right and one row on the top and bottom, so that the site grid, the rows and the pin tracks all stay on multiples of the die origin.
 
@@ -165,7 +165,7 @@ block/stream.py reads the DEF with the kit's KLayout layer map and takes every c
 Figures
 -------
 
-The figures below are those of build/block/report.txt after ``make block`` on commit f08c362, on a machine with 8 cores. The typical and slow corners are those of the Liberty, and both use the one RC corner of the SPEF.
+The figures below are those of build/block/report.txt after ``make block`` on commit 3c63390, on a machine with 8 cores, with two INV_1 pairs between consecutive bits. The flow's time was measured on commit f08c362, with one pair. The typical and slow corners are those of the Liberty, and both use the one RC corner of the SPEF.
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +173,21 @@ The figures below are those of build/block/report.txt after ``make block`` on co
    * - figure
      - value
    * - die
-     - 70.56 by 33.60 um
+     - 82.08 by 33.60 um
    * - core
-     - 63.84 by 26.88 um, from (3.36, 3.36) to (67.20, 30.24) um
+     - 75.36 by 26.88 um, from (3.36, 3.36) to (78.72, 30.24) um
    * - cells
-     - 134 (8 PGEN_DE, 16 DFFCD_1, 16 DFFEPDCO_1, 70 INV_1 and 24 TAP)
+     - 194 (8 PGEN_DE, 16 DFFCD_1, 16 DFFEPDCO_1, 130 INV_1 and 24 TAP)
    * - cell area
-     - 1680.54 um2, 100% of the rows and 97.9% of the core
+     - 1970.84 um2, 100% of the rows and 97.3% of the core
    * - routed signal wire
-     - 936.6 um over 114 nets (report_wire_length); detailed routing reports 939 um and 312 vias
+     - 1105.3 um over 174 nets (report_wire_length); detailed routing reports 1109 um and 439 vias
    * - antenna violations (check_antennas)
      - 0
    * - ``make block``
      - 23 to 26 s, and 24 to 25 s under ``taskset -c 0,1``, of which pin access takes about 15 s
 
-The clock slews at the generators' CLK pins are taken with an ideal edge at clk_cd and clk_ep, because the block has no pads or SDC. All eight CLK pins are within 0.2 ps of the values below, against the Liberty's max_transition of 300 ps.
+The flow's report takes the clock slews at the generators' CLK pins with an ideal edge at clk_cd and clk_ep, because the block has no pads. All eight CLK pins are within 0.3 ps of the values below, against the Liberty's max_transition of 300 ps.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +196,8 @@ The clock slews at the generators' CLK pins are taken with an ideal edge at clk_
      - CLK rise (ps)
      - CLK fall (ps)
    * - typical
-     - 108.7
-     - 86.6
+     - 108.9
+     - 86.8
    * - slow
      - 178.3
      - 150.5
@@ -213,54 +213,54 @@ PGEN_DE's max_capacitance on P is 29.9 fF at the typical corner and 28.9 fF at t
      - total, typical (fF)
      - total, slow (fF)
    * - p_cd_0
-     - 29.1
-     - 2.50
-     - 28.98
-     - 27.90
+     - 40.6
+     - 3.73
+     - 30.21
+     - 29.13
    * - p_cd_1
-     - 33.7
-     - 4.48
-     - 30.96
-     - 29.88
+     - 37.7
+     - 4.60
+     - 31.08
+     - 30.00
    * - p_cd_2
-     - 30.5
-     - 5.48
-     - 31.96
-     - 30.88
-   * - p_cd_3
-     - 30.6
-     - 3.49
-     - 29.97
-     - 28.89
-   * - p_ep_0
-     - 38.9
-     - 4.23
-     - 30.31
-     - 29.35
-   * - p_ep_1
      - 39.2
-     - 4.59
-     - 30.67
-     - 29.71
+     - 6.77
+     - 33.25
+     - 32.17
+   * - p_cd_3
+     - 37.7
+     - 3.71
+     - 30.19
+     - 29.11
+   * - p_ep_0
+     - 47.5
+     - 5.29
+     - 31.37
+     - 30.41
+   * - p_ep_1
+     - 48.2
+     - 7.27
+     - 33.35
+     - 32.39
    * - p_ep_2
-     - 38.9
-     - 7.98
-     - 34.06
-     - 33.10
+     - 47.5
+     - 9.76
+     - 35.84
+     - 34.88
    * - p_ep_3
-     - 38.9
-     - 3.56
-     - 29.64
-     - 28.68
+     - 47.5
+     - 4.75
+     - 30.83
+     - 29.87
 
 Sign-off
 --------
 
-``signoff run signoff/flick.toml --only routed`` passes on commit f08c362. The block uses all five row cells as they are now drawn, LVS matches 1044 devices, and the kit's KLayout DRC deck finds no violation. The routed check does not judge timing, antennas or density.
+``signoff run signoff/flick.toml --only routed`` passes on commit 3c63390. The block uses all five row cells as they are now drawn, LVS matches 1164 devices, and the kit's KLayout DRC deck finds no violation. The routed check does not judge timing, antennas or density.
 
 Limits
 ------
 
-The P nets exceed PGEN_DE's max_capacitance, on 6 of 8 nets at the typical corner and 5 of 8 at the slow one, so the block does not keep to the generator's rating of four bits and 20 um of wire. Four DFFCD_1 in one row put their P pins at least 24.5 um apart, and the hold pairs between the bits add 8.6 um more. A trial of ``make block`` on commit f08c362, with block/rows.tcl changed to place a group's hold pairs ahead of its generator so that the four bits abut, cut the P wire to 20 to 31 um but raised its extracted capacitance to 3.4 to 6.3 fF and the block's total wire to 2782 um. That order was not kept. signoff/pending lists the overload.
+The P nets exceed PGEN_DE's max_capacitance on all 8 nets at both corners, by up to 5.9 fF, so the block does not keep to the generator's rating of four bits and 20 um of wire. Four DFFCD_1 in one row put their P pins at least 24.5 um apart, and the four hold inverters before each bit but a group's first add 17.3 um more. With one pair between bits (commit f08c362) 6 of 8 nets were over at the typical corner. A trial of ``make block`` on that commit, with block/rows.tcl changed to place a group's hold pairs ahead of its generator so that the four bits abut, cut the P wire to 20 to 31 um but raised its extracted capacitance to 3.4 to 6.3 fF and the block's total wire to 2782 um. That order was not kept. signoff/pending lists the overload.
 
-OpenSTA's max_capacitance check, which the flow prints in flow.log, names only gen_cd_1/P, gen_cd_2/P and gen_ep_2/P, and reports the typical totals at the slow corner too. The totals above are computed from the pins and the SPEF and differ from it. The block's timing (SDC, setup, hold and pulse-width checks) is not part of this flow.
+OpenSTA's max_capacitance check names five of the eight P pins, in flow.log and in ``make timing``, and on commit f08c362 it reported the typical totals at the slow corner too. The totals above are computed from the pins and the SPEF and differ from it. The block's timing is described in doc/block_timing.rst.

@@ -39,6 +39,7 @@ The flow needs the IHP SG13G2 kit under $PDK_ROOT, Magic, Netgen, KLayout, OpenR
 | `make lib` | characterises every cell at both corners into build/lib/ |
 | `make views` | writes the Verilog models into build/verilog/ from the typical Liberty |
 | `make block` | places and routes the block of the batch 1 cells in OpenROAD and streams its GDS with KLayout, into build/block/ |
+| `make timing` | times the routed block with OpenSTA at both corners and checks the hold rule of every P-clocked D, into build/timing/ |
 | `make pgen-check` | compares PGEN_DE's Liberty with the pgen_de bench of the last sign-off run |
 | `make test` | runs the project's own tests, then `make` and `make pgen-check` |
 
@@ -58,7 +59,7 @@ The committed LEF, Liberty and Verilog must equal the ones that `make` builds, w
 
 ## Routed block
 
-The block in block/ holds two 16-bit shift registers, one of DFFCD_1 and one of DFFEPDCO_1, on four PGEN_DE each, with INV_1 pairs as hold delay and one INV_1 driving each generator's CLK. Its netlist block/flick_block.v is written by block/generate.tcl. The OpenROAD flow places the cells in chain order in rows packed without a gap, with TAP at both row ends and at most every 36 um, and takes its tracks and power grid from tech/template.tcl. It is signoff's routed block. Its design and figures are described in the document "Routed block".
+The block in block/ holds two 16-bit shift registers, one of DFFCD_1 and one of DFFEPDCO_1, on four PGEN_DE each, with two INV_1 pairs of hold delay between consecutive bits and one INV_1 driving each generator's CLK. Its netlist block/flick_block.v is written by block/generate.tcl. The OpenROAD flow places the cells in chain order in rows packed without a gap, with TAP at both row ends and at most every 36 um, and takes its tracks and power grid from tech/template.tcl. It is signoff's routed block. Its design and figures are described in doc/block.rst, and its timing, with the hold rule of every P-clocked D, in doc/block_timing.rst.
 
 ## Benches
 
