@@ -34,7 +34,7 @@ First review
      - A divider stage's D returns through one inverter while its own pulse is still high, so the divider races.
      - shuttle dead
      - The hold rule covers every path ending on a P-clocked D, divider feedback included. A stage is PGEN_SE, DFFCD_1, INV_1 and BUF_2 delay.
-     - not built yet: ring bench, divide ratio (batch 3); the block's hold report (issue 4)
+     - the hold rule of every P-clocked D in the first block, checked by `make timing` (doc/block_timing.rst: least slack 56 ps typical, 71 ps slow); not built yet: ring bench, divide ratio (batch 3)
    * - 5
      - With bond pads outboard and 140 um edge spacing, a 0.8 mm die holds 8 pads against the 17 or more planned.
      - shuttle cannot be framed
@@ -139,7 +139,7 @@ The cases below were raised by reading the plan and the specification, without s
    * - 4
      - The hold rule of the chains accepts 1 ps of slack at the corners, with no allowance for mismatch in pulse width, generator delay, P to Q and buffer delay.
      - Not simulated, because the block and BUF_2 are not built.
-     - Every path that ends on a P-clocked D keeps a hold slack of at least three sigma of the combined mismatch of pulse width, generator delay, P to Q and BUF_2 delay, taken from Monte Carlo, and the block build fails below it. Not built yet: first block (issue 4) and the shuttle's chains.
+     - Every path that ends on a P-clocked D keeps a hold slack of at least three sigma of the combined mismatch of pulse width, generator delay, P to Q and BUF_2 delay, taken from Monte Carlo, and the block build fails below it. The first block's build fails below a nominal slack of zero, and it holds by 56 ps (typical) and 71 ps (slow) with two INV_1 pairs between bits (doc/block_timing.rst). Not built yet: the three sigma from Monte Carlo (batch 2) and the shuttle's chains.
    * - 5
      - The generators are proved with one INV_4 driving one CLK pin, while the block drives a whole chain's generators from one INV_4 pair, so CLK can be much slower than the pulse.
      - Does not hold for PGEN_DE as drawn, because a slower CLK edge widens its pulse instead of narrowing it. The pulse stays full swing up to a 400 ps CLK edge at the slow corner, but grows toward the 250 ps limit (table below).
