@@ -1,7 +1,7 @@
 Run-time budget
 ===============
 
-CI must finish within 60 minutes on a machine with 2 cores. Every step of `make` prints its elapsed time, and the times below are those of one run of .ci/run on a fresh clone with an empty HOME, limited to 2 cores with `taskset -c 0,1`, on commit 8f11161. Other work ran on the machine's remaining cores meanwhile. Steps of the plan that are not built yet keep the plan's estimate.
+CI must finish within 60 minutes on a machine with 2 cores. Every step of `make` prints its elapsed time, and the times below are those of one run of .ci/run on a fresh clone with an empty HOME, limited to 2 cores with `taskset -c 0,1`, on commit 89a13d8. Other work ran on the machine's remaining cores meanwhile. Steps of the plan that are not built yet keep the plan's estimate.
 
 .. list-table::
    :header-rows: 1
@@ -17,19 +17,22 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
      - 4 s
    * - extraction (`signoff extract`)
      -
-     - 3 s
+     - 4 s
    * - characterisation, both corners (`make lib`)
      - 10 min
-     - 1112 s
+     - 888 s
    * - Verilog models (`make views`)
      -
      - 0 s
    * - block place and route, GDS (`make block`)
      - 6 min
-     - 25 s, in a run of its own
+     - 22 s
+   * - block timing and hold rule (`make timing`)
+     -
+     - 3 s
    * - `signoff run`, template probe and library, without samples
      - 10 min
-     - 126 s
+     - 129 s
    * - Monte Carlo rows, 16 samples at two corners
      - 20 min
      - not built yet
@@ -38,8 +41,8 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
      - not built yet
    * - whole .ci/run
      - 52 min, and at most 60
-     - 1248 s
+     - 1053 s
 
-Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 10 minutes by more than 8 minutes, which signoff/pending lists. On this machine's 8 cores, with 7 processes at a time, the same work took 299 s. The signoff figure holds the drawn checks, the logic, liberty and arcs checks and the pgen_de bench, with no block or fault yet.
+Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 10 minutes, which signoff/pending lists. Two earlier runs of the same characterisation took 1112 s (commit 8f11161) and 929 s (commit d4fb471), so the step varies by about a fifth with the load of the machine. On this machine's 8 cores, with 7 processes at a time, it took 299 s. The signoff figure holds the drawn checks, the routed block, the logic, liberty and arcs checks and the pgen_de bench, with no fault yet.
 
-The block's time is that of `taskset -c 0,1 make block` on commit f08c362, run apart from the .ci/run above, and the whole .ci/run does not include it yet. Its routed database and GDS also add signoff's routed check to the signoff step, which took 15 to 19 s in `signoff run signoff/flick.toml --only routed` on the same commit.
+Signoff's routed check of the block took 74 s of the signoff step, run beside its other checks.
