@@ -38,7 +38,7 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
      - not built yet
    * - faults
      - 5 min
-     - not built yet
+     - 258 s
    * - whole .ci/run
      - 52 min, and at most 60
      - 1053 s
@@ -46,3 +46,5 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
 Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 10 minutes, which signoff/pending lists. Two earlier runs of the same characterisation took 1112 s (commit 8f11161) and 929 s (commit d4fb471), so the step varies by about a fifth with the load of the machine. On this machine's 8 cores, with 7 processes at a time, it took 299 s. The signoff figure holds the drawn checks, the routed block, the logic, liberty and arcs checks and the pgen_de bench, with no fault yet.
 
 Signoff's routed check of the block took 74 s of the signoff step, run beside its other checks.
+
+The faults figure is not part of the .ci/run above. It was measured by `taskset -c 0,1 signoff run signoff/flick.toml --only faults` on commit 449e7f3, after `make extract`, with the three faults of DFFCD_1 (swap_d_p, swap_d_p_layout and keeper_cut). Almost all of it is the logic check, which runs once on the clean copy (116 s) and once with swap_d_p (132 s), while each lvs run takes about 6 s. On the machine's 8 cores the same run took 116 s. The faults of the x_activity and retention benches are not in it yet. The signoff step of `make` now runs these faults as well, so its next measured time will include them.
