@@ -47,4 +47,4 @@ Characterisation is 3216 transient runs in 128 ngspice processes, almost all of 
 
 Signoff's routed check of the block took 74 s of the signoff step, run beside its other checks.
 
-The faults figure is not part of the .ci/run above. It comes from two runs of `taskset -c 0,1 signoff run signoff/flick.toml --only faults` after `make extract`, with the three faults of DFFCD_1 (swap_d_p, swap_d_p_layout and keeper_cut), which took 258 s on commit 449e7f3 and 379 s on commit af1050d. Other work ran on the same two cores, with a load average of about 6 on the machine, so most of the difference is that load. Almost all of the time is the logic check, which runs once on the clean copy (116 s and 161 s) and once with swap_d_p (132 s and 207 s), while each lvs run takes under 10 s. On the machine's 8 cores the run on commit 449e7f3 took 116 s. The faults of the x_activity and retention benches are not in it yet. The signoff step of `make` now runs these faults as well, so its next measured time will include them.
+The faults figure is not part of the .ci/run above. It comes from two runs of `taskset -c 0,1 signoff run signoff/flick.toml --only faults` after `make extract`, with the three faults of DFFCD_1 (swap_d_p, swap_d_p_layout and keeper_cut), which took 258 s on commit 449e7f3 and 379 s on commit af1050d. Other work ran on the same two cores, with a load average of about 6 on the machine, and both runs used about the same processor time (221 s and 247 s of user time), so the difference is most likely that load. Almost all of the time is the logic check, which runs once on the clean copy (116 s and 161 s) and once with swap_d_p (132 s and 207 s), while each lvs run takes under 10 s. On the machine's 8 cores the run on commit 449e7f3 took 116 s. The faults of the x_activity and retention benches are not in it yet. The signoff step of `make` now runs these faults as well, so its next measured time will include them.
