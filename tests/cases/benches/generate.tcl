@@ -1,0 +1,301 @@
+# writes the synthetic waveform files of tests/bench_measures.test into this folder
+# (or into the folder given), in the form of ngspice's wrdata with wr_singlescale and wr_vecnames;
+# "retention_full folder" writes the full-length retention case alone
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file dirname [file dirname $here]]] benches stream.tcl]
+
+# value of a piecewise-linear list {time value ...} at a time, flat outside it
+proc level_at {vertices time} {
+    set last_time ""
+    foreach {vertex_time value} $vertices {
+        if {$time <= $vertex_time} {
+            if {$last_time eq "" || $vertex_time == $last_time} {
+                return $value
+            }
+            return [expr {$last_value + ($value - $last_value) * ($time - $last_time) / ($vertex_time - $last_time)}]
+        }
+        set last_time $vertex_time
+        set last_value $value
+    }
+    return $last_value
+}
+
+# a wrdata file of several piecewise-linear columns, sampled at all their vertices
+proc write_waveform {path names columns vdd} {
+    set times {}
+    foreach vertices $columns {
+        foreach {time value} $vertices {
+            lappend times $time
+        }
+    }
+    set times [lsort -real -unique $times]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel " time "
+    foreach name $names {
+        puts -nonewline $channel " $name "
+    }
+    puts $channel " v(vdd)"
+    foreach time $times {
+        set line [format " % .10e" $time]
+        foreach vertices $columns {
+            append line [format " % .10e" [level_at $vertices $time]]
+        }
+        append line [format " % .10e" $vdd]
+        puts $channel $line
+    }
+    close $channel
+}
+
+# a step from one level to another, starting at a time and taking 100 ps
+proc step {start from to} {
+    return [list $start $from [expr {$start + 100e-12}] $to]
+}
+
+# a triangle dip or bump from a base to a peak, 200 ps wide, centred at a time
+proc spike {centre base peak} {
+    return [list [expr {$centre - 100e-12}] $base $centre $peak [expr {$centre + 100e-12}] $base]
+}
+
+# sorted union of vertex lists (lsort is stable, so equal times keep their order)
+proc merge {args} {
+    set pairs {}
+    foreach vertices $args {
+        foreach {time value} $vertices {
+            lappend pairs [list $time $value]
+        }
+    }
+    set result {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lappend result {*}$pair
+    }
+    return $result
+}
+
+# D, X and Q of an ideal DFFCD_1 or DFFEPDCO_1 on the bench's stream: D changes at each
+# bit's change time, Q takes D 100 ps after its capture edge, and X falls for 600 ps
+# after a capture of 1 (DFFCD_1 only when Q was 0, DFFEPDCO_1 at every 1)
+proc stream_traces {names cell vdd} {
+    set levels [lrepeat $stream::settle_bits 0]
+    foreach name $names {
+        lappend levels {*}[stream::bits $name]
+    }
+    set stop [stream::change [expr {[llength $levels] + 1}]]
+    set d [list 0.0 0.0]
+    set q [list 0.0 0.0]
+    set x [list 0.0 $vdd]
+    set last 0
+    set stored 0
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        set level [lindex $levels $k]
+        if {$level != $last} {
+            lappend d {*}[step [stream::change $k] [expr {$last * $vdd}] [expr {$level * $vdd}]]
+            set last $level
+        }
+        set edge [stream::capture $k]
+        if {$level && ($cell eq "ep" || !$stored)} {
+            lappend x {*}[step [expr {$edge + 50e-12}] $vdd 0.0] {*}[step [expr {$edge + 600e-12}] 0.0 $vdd]
+        }
+        if {$level != $stored} {
+            lappend q {*}[step [expr {$edge + 100e-12}] [expr {$stored * $vdd}] [expr {$level * $vdd}]]
+            set stored $level
+        }
+    }
+    foreach name {d x q} {
+        lappend $name $stop [lindex [set $name] end]
+    }
+    return [list $d $x $q]
+}
+
+set all {prbs 1010 1111 0000}
+set vdd 1.2
+set half [expr {$vdd / 2.0}]
+
+proc write_stream {path traces vdd} {
+    write_waveform $path {d x q} $traces $vdd
+}
+
+proc main {here} {
+    global all vdd half
+    set x_folder [file join $here x_activity]
+
+    # an ideal pair of cells, with X once for each captured rising D
+    foreach cell {cd ep} {
+        write_stream [file join $x_folder nominal x_activity_$cell.dat] [stream_traces $all $cell $vdd] $vdd
+    }
+
+    # X of DFFCD_1 dips once more in 1111 (at 150 ns), just past VDD/2 and just short of it
+    lassign [stream_traces $all cd $vdd] d x q
+    write_stream [file join $x_folder x_cross.dat] [list $d [merge $x [spike 150e-9 $vdd [expr {$half - 0.001}]]] $q] $vdd
+    write_stream [file join $x_folder x_glitch.dat] [list $d [merge $x [spike 150e-9 $vdd [expr {$half + 0.001}]]] $q] $vdd
+
+    # Q stays low through the first rising D of prbs (bits 1 and 2 of the pattern), while X falls
+    set q_stuck {}
+    foreach {time value} $q {
+        if {$time < 23.5e-9} {
+            lappend q_stuck $time 0.0
+        } else {
+            lappend q_stuck $time $value
+        }
+    }
+    write_stream [file join $x_folder q_stuck.dat] [list $d $x $q_stuck] $vdd
+
+    # Q rises to just past VDD/2 and to just short of it on the first rising D of prbs
+    foreach {name peak} [list q_just_over [expr {$half + 0.001}] q_just_under [expr {$half - 0.001}]] {
+        set q_partial [list 0.0 0.0 19.1e-9 0.0 19.2e-9 $peak 27.1e-9 $peak 27.2e-9 0.0]
+        foreach {time value} $q {
+            if {$time > 28e-9} {
+                lappend q_partial $time $value
+            }
+        }
+        write_stream [file join $x_folder $name.dat] [list $d $x $q_partial] $vdd
+    }
+
+    # D without X (DFFEPDCO_1 traces written as DFFCD_1 ones but X held high)
+    write_stream [file join $x_folder no_discharge.dat] [list $d [list 0.0 $vdd 300e-9 $vdd] $q] $vdd
+
+    # the run stops at 200 ns, inside 0000
+    set cut {}
+    foreach trace [list $d $x $q] {
+        set kept {}
+        foreach {time value} $trace {
+            if {$time <= 200e-9} {
+                lappend kept $time $value
+            }
+        }
+        lappend kept 200e-9 [lindex $kept end]
+        lappend cut $kept
+    }
+    write_stream [file join $x_folder short/x_activity_cd.dat] $cut $vdd
+    write_stream [file join $x_folder short/x_activity_ep.dat] [stream_traces $all ep $vdd] $vdd
+
+    # one file of the pair missing
+    write_stream [file join $x_folder missing/x_activity_cd.dat] [stream_traces $all cd $vdd] $vdd
+
+    # Q of both cells with D at 1111: rises at the first capture (11.1 ns), with an early
+    # dip of half VDD at 11.6 ns, before the window opens at 12 ns, and later dips as named;
+    # the window closes at 73 ns, 50 ps after the edge case's dip
+    set q_folder [file join $here q_dip]
+    set rise [list 0.0 0.0 11.1e-9 0.0 11.2e-9 1.0 74e-9 1.0]
+    set early [spike 11.6e-9 1.0 0.5]
+    foreach {name cd_dips ep_dips scale} {
+        nominal {30e-9 0.049} {40e-9 0.02} 1.2
+        dip_051 {30e-9 0.051} {40e-9 0.02} 1.2
+        low_high {30e-9 0.03 50e-9 0.06} {40e-9 0.08 60e-9 0.04} 1.08
+        high_low {30e-9 0.06 50e-9 0.03} {40e-9 0.04 60e-9 0.08} 1.08
+        overshoot {30e-9 -0.02} {40e-9 -0.02} 1.2
+        edge {72.95e-9 0.07} {40e-9 0.02} 1.2
+    } {
+        set columns {}
+        foreach dips [list $cd_dips $ep_dips] {
+            set trace [merge $rise $early]
+            foreach {centre depth} $dips {
+                set trace [merge $trace [spike $centre 1.0 [expr {1.0 - $depth}]]]
+            }
+            set scaled {}
+            foreach {time value} $trace {
+                lappend scaled $time [expr {$value * $scale}]
+            }
+            lappend columns $scaled
+        }
+        write_waveform [file join $q_folder $name q_dip.dat] {cd ep} $columns $scale
+    }
+
+    # retention holds of 100 ns (from 4 ns and from 110 ns) with D toggling every 2 ns
+    set r_folder [file join $here retention]
+    foreach {name first second scale} {
+        nominal {0 60e-9 0.02} {1 150e-9 0.03} 1.2
+        low_over {0 60e-9 0.101} {1 150e-9 0.03} 1.2
+        high_over {0 60e-9 0.02} {1 150e-9 0.101} 1.08
+        under {0 60e-9 0.099} {1 150e-9 0.099} 1.08
+        zero_first {0 60e-9 0.07 0 80e-9 0.03} {1 150e-9 0.05} 1.2
+        zero_second {0 60e-9 0.03 0 80e-9 0.07} {1 150e-9 0.05} 1.2
+        below_rail {0 60e-9 -0.08} {1 150e-9 -0.04} 1.2
+        p_rises {0 60e-9 0.02} {1 150e-9 0.03} 1.2
+    } {
+        write_retention [file join $r_folder $name.dat] [list 4e-9 104e-9 110e-9 210e-9] \
+            [concat $first $second] $scale [expr {$name eq "p_rises"}]
+    }
+    write_garbled [file join $here garbled] [file join $q_folder nominal q_dip.dat]
+
+    write_retention [file join $r_folder still.dat] [list 4e-9 104e-9 110e-9 210e-9] {0 60e-9 0.02} 1.2 0 {110e-9 210e-9}
+}
+
+# D toggling every 2 ns inside each hold (but not in the windows given as still), P low
+# (with a bump to 0.7 VDD at 70 ns if asked), and Q at 0 in the first hold and at VDD in the
+# second, with excursions {stored centre depth ...} as shares of VDD away from the rail
+proc write_retention {path holds excursions vdd {p_bump 0} {still {}}} {
+    lassign $holds start_0 stop_0 start_1 stop_1
+    set end [expr {$stop_1 + 1e-9}]
+    set d [list 0.0 0.0]
+    foreach {start stop} [list $start_0 $stop_0 $start_1 $stop_1] {
+        set quiet 0
+        foreach {still_start still_stop} $still {
+            if {$start >= $still_start && $start < $still_stop} {
+                set quiet 1
+            }
+        }
+        if {$quiet} {
+            continue
+        }
+        for {set time [expr {$start + 1e-9}]} {$time < $stop - 2e-9} {set time [expr {$time + 4e-9}]} {
+            lappend d {*}[step $time 0.0 $vdd] {*}[step [expr {$time + 2e-9}] $vdd 0.0]
+        }
+    }
+    lappend d $end 0.0
+    set p [list 0.0 0.0 $end 0.0]
+    if {$p_bump} {
+        set p [merge $p [spike 70e-9 0.0 [expr {0.7 * $vdd}]]]
+    }
+    set q [list 0.0 0.0 [expr {$stop_0 + 0.1e-9}] 0.0 [expr {$stop_0 + 0.2e-9}] $vdd $end $vdd]
+    foreach {stored centre depth} $excursions {
+        if {$stored} {
+            set q [merge $q [spike $centre $vdd [expr {$vdd * (1.0 - $depth)}]]]
+        } else {
+            set q [merge $q [spike $centre 0.0 [expr {$vdd * $depth}]]]
+        }
+    }
+    write_waveform $path {d p q} [list $d $p $q] $vdd
+}
+
+# broken copies of a q_dip file
+proc write_garbled {folder source} {
+    set channel [open $source]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    file mkdir $folder
+    set fourth [lindex $lines 3]
+    set cases [dict create \
+        empty {} \
+        header [lreplace $lines 0 0 " time  v(q_cd)  ep  v(vdd)"] \
+        text [lreplace $lines 3 3 [regsub {^(\s*\S+\s+)\S+} $fourth {\1abc}]] \
+        nan [lreplace $lines 3 3 [regsub {^(\s*\S+\s+)\S+} $fourth {\1nan}]] \
+        columns [lreplace $lines 3 3 [regsub {\s+\S+$} $fourth ""]] \
+        time_back [lreplace $lines 4 4 [lindex $lines 2]] \
+        short [lrange $lines 0 5] \
+        no_vdd [lmap line $lines {regsub {\S+$} $line "0.0000000000e+00"}]]
+    dict set cases no_vdd [lreplace [dict get $cases no_vdd] 0 0 [lindex $lines 0]]
+    dict for {name text} $cases {
+        set channel [open [file join $folder $name.dat] w]
+        if {[llength $text] > 0} {
+            puts $channel [join $text \n]
+        }
+        close $channel
+    }
+}
+
+# the full-length case, holds as in benches/retention.sp, excursions of 0.02 and 0.03
+proc retention_full {path} {
+    write_retention $path [list 4e-9 2009e-9 2010e-9 4013e-9] {0 1000e-9 0.02 1 3000e-9 0.03} 1.2
+}
+
+if {[lindex $argv 0] eq "retention_full"} {
+    retention_full [lindex $argv 1]
+} else {
+    set folder $here
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    }
+    main $folder
+}
