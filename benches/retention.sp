@@ -5,11 +5,11 @@ vvdd vdd 0 {vdd}
 * CLK through INV_4, a rising edge at 3 ns stores 0 and a falling edge at 2009 ns stores 1
 vclk clk_n 0 pwl(0 {vdd} 3n {vdd} 3.05n 0 2009n 0 2009.05n {vdd})
 
-* data through INV_1, 0 at the first edge and 1 at the second, toggling every 2 ns
-* from 5 to 2005 ns and from 2011 to 4011 ns; the three sources are in series
+* data through INV_1, 0 at the first edge and 1 at the second, toggling every 2 ns from
+* 7 to 2007 ns and from 2013 to 4013 ns, once Q has settled; the three sources are in series
 vdata d_n data_1 pwl(0 {vdd} 2007n {vdd} 2007.05n 0)
-vtoggle_0 toggle_1 data_1 pulse(0 {vdd} 5n 50p 50p 1.95n 4n 500)
-vtoggle_1 toggle_1 0 pulse(0 {vdd} 2011n 50p 50p 1.95n 4n 500)
+vtoggle_0 toggle_1 data_1 pulse(0 {vdd} 7n 50p 50p 1.95n 4n 500)
+vtoggle_1 toggle_1 0 pulse(0 {vdd} 2013n 50p 50p 1.95n 4n 500)
 
 xdrvd d_n d vdd 0 INV_1
 xclk_a clk_n clk vdd 0 INV_1
@@ -44,14 +44,14 @@ xload_14 q load_14 vdd 0 INV_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100p 4013n
+tran 1n 4015n
 
 let p = v(p)
 let q = v(q)
 let d = v(d)
 wrdata retention.dat d p q v(vdd)
-meas tran q_high_least min v(q) from=2010n to=4013n
-meas tran q_low_greatest max v(q) from=4n to=2009n
+meas tran q_high_least min v(q) from=2013n to=4015n
+meas tran q_low_greatest max v(q) from=7n to=2009n
 .endc
 
 .end

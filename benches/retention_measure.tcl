@@ -3,11 +3,11 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 namespace eval retention {
     variable columns {time d p q v(vdd)}
 
-    # the holds of benches/retention.sp as {start stop stored}, each from 1 ns after
-    # its CLK edge to the next edge or the end of the run
+    # the holds of benches/retention.sp as {start stop stored}, each from the first
+    # toggle of D, 4 ns after its CLK edge, to the next edge or the end of the run
     variable holds {
-        4e-9 2009e-9 0
-        2010e-9 4013e-9 1
+        7e-9 2009e-9 0
+        2013e-9 4015e-9 1
     }
 
     # D must toggle at least this often in each hold

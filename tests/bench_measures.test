@@ -259,7 +259,7 @@ test retention_script_short {a short run fails with the hold it cannot read} -bo
     file mkdir [file join $scratch short]
     file copy -force [file join $cases retention nominal.dat] [file join $scratch short retention.dat]
     run_script retention_measure.tcl [file join $scratch short]
-} -match glob -result {1 {} {retention_measure: *retention.dat: window 4.0000e-09 to 2.0090e-06 s is outside the waveform, which ends at 2.1100e-07 s}}
+} -match glob -result {1 {} {retention_measure: *retention.dat: window 7.0000e-09 to 2.0090e-06 s is outside the waveform, which ends at 2.1100e-07 s}}
 
 test retention_script_missing {a missing file fails} -body {
     run_script retention_measure.tcl [file join $cases retention]

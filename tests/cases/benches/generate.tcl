@@ -239,7 +239,8 @@ proc write_retention {path holds excursions vdd {p_bump 0} {still {}}} {
         if {$quiet} {
             continue
         }
-        for {set time [expr {$start + 1e-9}]} {$time < $stop - 2e-9} {set time [expr {$time + 4e-9}]} {
+        for {set k 0} {$start + 1e-9 + 4e-9 * $k < $stop - 2e-9} {incr k} {
+            set time [expr {$start + 1e-9 + 4e-9 * $k}]
             lappend d {*}[step $time 0.0 $vdd] {*}[step [expr {$time + 2e-9}] $vdd 0.0]
         }
     }
@@ -287,7 +288,7 @@ proc write_garbled {folder source} {
 
 # the full-length case, holds as in benches/retention.sp, excursions of 0.02 and 0.03
 proc retention_full {path} {
-    write_retention $path [list 4e-9 2009e-9 2010e-9 4013e-9] {0 1000e-9 0.02 1 3000e-9 0.03} 1.2
+    write_retention $path [list 7e-9 2009e-9 2013e-9 4015e-9] {0 1001.5e-9 0.02 1 3001.5e-9 0.03} 1.2
 }
 
 if {[lindex $argv 0] eq "retention_full"} {
