@@ -22,8 +22,9 @@ cwire p 0 4f
 
 * the other three bits of the rated load as the capacitance of their P pins (6.6 fF each
 * in the typical Liberty), because P stays low in the holds; with the bits in place Q was
-* the same within 0.1 mV at both corners and the run took 2.5 times as long
+* the same within 0.1 mV at both corners and the run was slower
 cbits p 0 19.9f
+
 xload_1 q load_1 vdd 0 INV_1
 xload_2 q load_2 vdd 0 INV_1
 xload_3 q load_3 vdd 0 INV_1
