@@ -89,7 +89,7 @@ proc stream::vertices {names} {
     return $vertices
 }
 
-# a time in ngspice's form, in ns or ps
+# a time in ngspice's form, in ns to the picosecond
 proc stream::seconds {time} {
     set picoseconds [expr {round($time * 1e12)}]
     if {$picoseconds % 1000 == 0} {
@@ -99,9 +99,9 @@ proc stream::seconds {time} {
 }
 
 # a PWL source line, continued every six vertices
-proc stream::source {name plus vertices} {
+proc stream::pwl_source {name node vertices} {
     set lines {}
-    set line "$name $plus 0 pwl("
+    set line "$name $node 0 pwl("
     set count 0
     foreach {time value} $vertices {
         if {$count > 0 && $count % 6 == 0} {
@@ -129,7 +129,7 @@ namespace eval stream {
 proc stream::block {names} {
     variable first_line
     variable last_line
-    return [join [list $first_line [source vdata d_n [vertices $names]] $last_line] \n]
+    return [join [list $first_line [pwl_source vdata d_n [vertices $names]] $last_line] \n]
 }
 
 # a deck's text with its generated part written afresh
