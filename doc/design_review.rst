@@ -74,14 +74,14 @@ First review
      - keeper_cut_design as first written disabled one keeper half only, and the probe flop's excursion was 0.109 of VDD at the slow corner against a 0.10 limit.
      - fault barely caught
      - The design fault cuts the keeper's feedback from Q, so that neither half holds Q.
-     - the retention bench (benches/retention.sp), whose intact q_droop_frac is given below; not built yet: the keeper_cut_design fault (issue 5)
+     - the retention bench (benches/retention.sp) and the keeper_cut_design fault, which it catches at both corners (0.47 and 0.48 of VDD against 0.10); intact and faulted values below
    * - 13
      - Signoff's routed check may not read the sg13g2_io cells of the padded die.
      - padded die unchecked
      - The padded die is tried as the routed block, and if signoff cannot serve it a 'tool:' row stands with the kit's DRC deck and Magic with Netgen in its place.
      - not built yet: make chip
 
-The behavioural rows of the specification are measured by the x_activity, q_dip and retention benches on the extracted netlists, and finding 12 rests on the retention bench. The intact values below were printed by `signoff run signoff/flick.toml --only spec` on commit d4b4be3. The faulted values will be added with the fault patches no_n5 and keeper_cut_design (issue 5). x_excess is the number of X discharges of DFFCD_1 less the rising D transitions that Q follows (both given in parentheses) over each 16-bit pattern. The figures of DFFEPDCO_1 are recorded beside them and bind nothing. Its Q dip is a narrow spike whose depth depends on the time step: the stream at a 5 ps step gave 0.0835 at the typical corner, against 0.0703 at the bench's 20 ps step, while the dip of DFFCD_1 was 0.0041 at both steps.
+The behavioural rows of the specification are measured by the x_activity, q_dip and retention benches on the extracted netlists, and finding 12 rests on the retention bench. The intact values below were printed by `signoff run signoff/flick.toml --only spec` on commit d4b4be3. The faulted values were printed by `signoff run signoff/flick.toml --only faults` on commit 42265f5, which runs only the row that each fault names: x_excess_prbs under no_n5 and q_droop_frac under keeper_cut_design. The other patterns were not run under no_n5. x_excess is the number of X discharges of DFFCD_1 less the rising D transitions that Q follows (both given in parentheses) over each 16-bit pattern. The figures of DFFEPDCO_1 are recorded beside them and bind nothing. Its Q dip is a narrow spike whose depth depends on the time step: the stream at a 5 ps step gave 0.0835 at the typical corner, against 0.0703 at the bench's 20 ps step, while the dip of DFFCD_1 was 0.0041 at both steps.
 
 .. list-table::
    :header-rows: 1
@@ -90,38 +90,56 @@ The behavioural rows of the specification are measured by the x_activity, q_dip 
      - limit
      - typical
      - slow
+     - faulted, typical
+     - faulted, slow
    * - x_excess_prbs, DFFCD_1
      - at most 0
      - 0 (3 less 3)
      - 0 (3 less 3)
+     - 4 (no_n5)
+     - 4 (no_n5)
    * - x_excess_1010, DFFCD_1
      - at most 0
      - 0 (8 less 8)
      - 0 (8 less 8)
+     - not run
+     - not run
    * - x_excess_1111, DFFCD_1
      - at most 0
      - 0 (1 less 1)
      - 0 (1 less 1)
+     - not run
+     - not run
    * - x_excess_0000, DFFCD_1
      - at most 0
      - 0 (0 less 0)
      - 0 (0 less 0)
+     - not run
+     - not run
    * - q_dip_frac, DFFCD_1 (VDD)
      - at most 0.05
      - 0.0041
      - 0.0044
+     -
+     -
    * - q_droop_frac, DFFCD_1 (VDD)
      - at most 0.10
      - 0.0545
      - 0.0602
+     - 0.4679 (keeper_cut_design)
+     - 0.4834 (keeper_cut_design)
    * - X discharges of DFFEPDCO_1 in prbs, 1010, 1111, 0000
      - none
      - 7, 8, 16, 0
      - 7, 8, 16, 0
+     -
+     -
    * - epdco_q_dip_frac, DFFEPDCO_1 (VDD)
      - none
      - 0.0703
      - 0.0643
+     -
+     -
 
 Routing probe
 -------------
