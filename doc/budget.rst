@@ -45,6 +45,6 @@ CI must finish within 60 minutes on a machine with 2 cores. Every step of `make`
 
 Characterisation is 3216 transient runs in 128 ngspice processes, almost all of them the constraint searches of DFFCD_1 and DFFEPDCO_1, and it is over the plan's 10 minutes, which signoff/pending lists. Earlier runs of the same characterisation took 888 to 1112 s, so the step varies by about a fifth with the load of the machine. On this machine's 8 cores, with 7 processes at a time, it took 299 s. The signoff figure holds the drawn checks, the routed block, the logic, liberty and arcs checks, the pgen_de, x_activity, q_dip and retention benches and the five faults of DFFCD_1, which run side by side. Its faults check took 324 s of it, and the spec check with the benches 403 s.
 
-Signoff's routed check of the block took 74 s of the signoff step, run beside its other checks.
+Signoff's routed check of the block took 80 s of the signoff step, run beside its other checks.
 
 The faults check runs the logic check twice (on the clean copy and with swap_d_p), the lvs check for the two drawing faults, and the x_activity and retention benches for no_n5 and keeper_cut_design. Run alone with `taskset -c 4-7` on commit 42265f5, it took 904 s while the CI runs used the other cores.
