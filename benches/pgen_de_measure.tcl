@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval pgen_de {
     variable columns {time clk p v(vdd)}
     variable least_rows 10
@@ -65,40 +67,9 @@ proc pgen_de::read_waveform {path} {
     return $rows
 }
 
-# times at which a column crosses a level, as {rising falling}, by linear interpolation
-proc pgen_de::crossings {rows column level} {
-    set rising {}
-    set falling {}
-    set last ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        set value [lindex $row $column]
-        if {$last ne ""} {
-            lassign $last last_time last_value
-            if {$last_value <= $level && $value > $level} {
-                lappend rising [expr {$last_time + ($level - $last_value) / ($value - $last_value) * ($time - $last_time)}]
-            } elseif {$last_value > $level && $value <= $level} {
-                lappend falling [expr {$last_time + ($last_value - $level) / ($last_value - $value) * ($time - $last_time)}]
-            }
-        }
-        set last [list $time $value]
-    }
-    return [list $rising $falling]
-}
-
-# times in a sorted list from start up to, not including, stop
-proc pgen_de::between {times start stop} {
-    set result {}
-    foreach time $times {
-        if {$time >= $stop} {
-            break
-        }
-        if {$time >= $start} {
-            lappend result $time
-        }
-    }
-    return $result
-}
+# crossings and time windows as the other benches take them
+interp alias {} pgen_de::crossings {} waveform::crossings
+interp alias {} pgen_de::between {} waveform::between
 
 # the last time in a sorted list at or before a given time, or "" if none
 proc pgen_de::last_before {times limit} {
