@@ -67,9 +67,10 @@ proc pgen_de::read_waveform {path} {
     return $rows
 }
 
-# crossings and time windows as the other benches take them
+# crossings, time windows and interpolation as the other benches take them
 interp alias {} pgen_de::crossings {} waveform::crossings
 interp alias {} pgen_de::between {} waveform::between
+interp alias {} pgen_de::value_at {} waveform::value_at
 
 # the last time in a sorted list at or before a given time, or "" if none
 proc pgen_de::last_before {times limit} {
@@ -78,22 +79,6 @@ proc pgen_de::last_before {times limit} {
         return ""
     }
     return [lindex $times $index]
-}
-
-# value of a column at a time, by linear interpolation
-proc pgen_de::value_at {rows column time} {
-    set index [lsearch -bisect -real -index 0 $rows $time]
-    if {$index < 0} {
-        return [lindex $rows 0 $column]
-    }
-    if {$index == [llength $rows] - 1} {
-        return [lindex $rows end $column]
-    }
-    lassign [lindex $rows $index] time_0
-    lassign [lindex $rows $index+1] time_1
-    set value_0 [lindex $rows $index $column]
-    set value_1 [lindex $rows $index+1 $column]
-    return [expr {$value_0 + ($value_1 - $value_0) * ($time - $time_0) / ($time_1 - $time_0)}]
 }
 
 # largest value of a column from start to stop, both ends included
