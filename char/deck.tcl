@@ -10,12 +10,7 @@ proc deck::ramp {slew} {
 proc deck::pwl {vdd level edges} {
     set points [list 0 [expr {$level * $vdd}]]
     set count [llength $edges]
-    set skip 0
     for {set index 0} {$index < $count} {incr index} {
-        if {$skip} {
-            set skip 0
-            continue
-        }
         lassign [lindex $edges $index] t50 slew
         set full [ramp $slew]
         set start [expr {$t50 - $full / 2.0}]
@@ -35,8 +30,9 @@ proc deck::pwl {vdd level edges} {
                 if {$start <= [lindex $points end-1] || $peak_time <= $start || $end <= $peak_time} {
                     error "edges at $t50 and $next_t50 cannot be drawn"
                 }
+                # both edges are drawn, and the level is back where it was
                 lappend points $start $from $peak_time $peak $end $from
-                set skip 1
+                incr index
                 continue
             }
         }
