@@ -6,6 +6,7 @@ set cases [file join $root tests cases benches]
 source [file join $root benches x_activity_measure.tcl]
 source [file join $root benches q_dip_measure.tcl]
 source [file join $root benches retention_measure.tcl]
+source [file join $root benches precharge_measure.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_measures.[pid]]
 file delete -force $scratch
@@ -264,6 +265,64 @@ test retention_script_short {a short run fails with the hold it cannot read} -bo
 test retention_script_missing {a missing file fails} -body {
     run_script retention_measure.tcl [file join $cases retention]
 } -match glob -result {1 {} {retention_measure: *retention/retention.dat: no such file}}
+
+# precharge
+
+proc restore_ps {name} {
+    global cases
+    set rows [waveform::read [file join $cases precharge $name precharge.dat] $precharge::columns]
+    return [format %.1f [expr {[precharge::restore_time $rows] * 1e12}]]
+}
+
+test restore_nominal {X passing 0.95 VDD 500 ps after P falls gives 500 ps} {
+    restore_ps nominal
+} 500.0
+
+test restore_low_supply {the level follows VDD at 1.08 V} {
+    restore_ps low_supply
+} 500.0
+
+test restore_just_over {an X that tops out 0.001 VDD over 0.95 VDD is restored} {
+    restore_ps x_just_over
+} 500.0
+
+test restore_just_under {an X that tops out 0.001 VDD under 0.95 VDD gives the whole 8.79 ns to the end of the run} {
+    restore_ps x_just_under
+} 8790.0
+
+test restore_discharged {X just under VDD/2 in the pulse is a discharge} {
+    restore_ps x_discharged
+} 237.4
+
+test restore_no_discharge {X just over VDD/2 in the pulse fails} -body {
+    restore_ps x_stays
+} -returnCodes error -result {X stays at 0.601 V or above in the pulse, so it never discharged}
+
+test restore_captured {Q just over VDD/2 at the end of the pulse is a capture} {
+    restore_ps q_captured
+} 500.0
+
+test restore_not_captured {Q just under VDD/2 at the end of the pulse fails} -body {
+    restore_ps q_lost
+} -returnCodes error -result {Q is 0.599 V at the end of the pulse, so the 1 was not captured}
+
+test restore_two_pulses {a second pulse fails} -body {
+    restore_ps two_pulses
+} -returnCodes error -result {P crosses VDD/2 2 times up and 2 times down, not once each}
+
+test precharge_script {the script prints the time in ps} -body {
+    run_script precharge_measure.tcl [file join $cases precharge nominal]
+} -result [list 0 "x_restore_ps = 500.0" {}]
+
+test precharge_script_missing {a missing file fails} -body {
+    run_script precharge_measure.tcl [file join $cases precharge]
+} -match glob -result {1 {} {precharge_measure: *precharge/precharge.dat: no such file}}
+
+test precharge_script_header {another bench's file fails} -body {
+    file mkdir [file join $scratch other]
+    file copy -force [file join $cases q_dip nominal q_dip.dat] [file join $scratch other precharge.dat]
+    run_script precharge_measure.tcl [file join $scratch other]
+} -match glob -result {1 {} {precharge_measure: *precharge.dat: header is 'time cd ep v(vdd)', not 'time v(p) x v(q) v(vdd)'}}
 
 test cases_current {the committed cases are what generate.tcl writes} -body {
     set fresh [file join $scratch generated]

@@ -219,6 +219,23 @@ proc main {here} {
     }
     write_garbled [file join $here garbled] [file join $q_folder nominal q_dip.dat]
 
+    # precharge runs to 10 ns with a pulse from 1.01 to 1.21 ns at VDD/2; X falls in it and
+    # climbs from its least level at 1.21 ns, so from 0 it passes 0.95 VDD 500 ps later
+    set c_folder [file join $here precharge]
+    foreach {name vdd pulses x_least x_top q_top} {
+        nominal 1.2 1 0.0 1.0 1.0
+        low_supply 1.08 1 0.0 1.0 1.0
+        x_just_over 1.2 1 0.0 0.951 1.0
+        x_just_under 1.2 1 0.0 0.949 1.0
+        x_discharged 1.2 1 0.499 1.0 1.0
+        x_stays 1.2 1 0.501 1.0 1.0
+        q_captured 1.2 1 0.0 1.0 0.501
+        q_lost 1.2 1 0.0 1.0 0.499
+        two_pulses 1.2 2 0.0 1.0 1.0
+    } {
+        write_precharge [file join $c_folder $name precharge.dat] $vdd $pulses $x_least $x_top $q_top
+    }
+
     write_retention [file join $r_folder still.dat] [list 4e-9 104e-9 110e-9 210e-9] {0 60e-9 0.02} 1.2 0 {110e-9 210e-9}
 }
 
@@ -258,6 +275,22 @@ proc write_retention {path holds excursions vdd {p_bump 0} {still {}}} {
         }
     }
     write_waveform $path {d p q} [list $d $p $q] $vdd
+}
+
+# P, X and Q of the precharge bench as shares of VDD: X falls to x_least in the pulse and
+# rises at 0.95 VDD per 500 ps until x_top, Q rises to q_top in the pulse; a second pulse
+# at 5 ns if asked
+proc write_precharge {path vdd pulses x_least x_top q_top} {
+    set p [list 0.0 0.0 1.0e-9 0.0 1.02e-9 $vdd 1.2e-9 $vdd 1.22e-9 0.0]
+    if {$pulses > 1} {
+        lappend p 5.0e-9 0.0 5.02e-9 $vdd 5.2e-9 $vdd 5.22e-9 0.0
+    }
+    lappend p 10e-9 0.0
+    set climb [expr {($x_top - $x_least) / 0.95 * 500e-12}]
+    set x [list 0.0 $vdd 1.05e-9 $vdd 1.15e-9 [expr {$x_least * $vdd}] 1.21e-9 [expr {$x_least * $vdd}] \
+        [expr {1.21e-9 + $climb}] [expr {$x_top * $vdd}] 10e-9 [expr {$x_top * $vdd}]]
+    set q [list 0.0 0.0 1.1e-9 0.0 1.2e-9 [expr {$q_top * $vdd}] 10e-9 [expr {$q_top * $vdd}]]
+    write_waveform $path {v(p) x v(q)} [list $p $x $q] $vdd
 }
 
 # broken copies of a q_dip file
