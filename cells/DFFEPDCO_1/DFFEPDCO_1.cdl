@@ -7,10 +7,10 @@ XN1a n1a D VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 XN1b n1b D VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 
 * keeper on X
-* the weak half is long to let the short precharge device win against it
+* the NMOS half is long, so that the short precharge device wins against it at a low supply and temperature
 XN5 XB X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XP3 XB X VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XN6 X XB VSS VSS sg13_lv_nmos w=0.30u l=0.60u
+XN6 X XB VSS VSS sg13_lv_nmos w=0.30u l=1.08u
 XP4 X XB VDD VDD sg13_lv_pmos w=0.30u l=0.60u
 
 * output stage

@@ -1,4 +1,4 @@
-devices::begin DFFEPDCO_1 16
+devices::begin DFFEPDCO_1 17
 namespace import devices::cut devices::cuts devices::pad devices::column devices::upright_via devices::jumper
 
 set top $template::height
@@ -14,52 +14,56 @@ set full_p {1.91 3.06}
 set xb 0.27
 set gate_xn5 0.525
 set source_x 0.78
-set gate_xn6 1.27
-set x_left 1.79
-set gate_pl 2.045
-set precharge_source 2.30
-set gate_dl 2.355
-set source_d 2.61
-set gate_dr 2.865
-set gate_pr 3.175
-set x_right 3.43
-set vss_left 3.94
-set gate_pa 4.195
-set gate_xa 4.505
-set q_x 4.76
-set gate_xb 5.015
-set gate_pb 5.325
-set vss_right 5.58
-set vdd_left 4.25
-set vdd_right 5.27
-set q_keeper 6.09
-set gate_xn8 6.48
-set source_q 6.90
-set gate_xn7 7.155
-set qb 7.41
+set gate_xn6 1.51
+set gate_xp4 1.75
+set x_left 2.27
+set gate_pl 2.525
+set precharge_source 2.78
+set gate_dl 2.835
+set source_d 3.09
+set gate_dr 3.345
+set gate_pr 3.655
+set x_right 3.91
+set vss_left 4.42
+set gate_pa 4.675
+set gate_xa 4.985
+set q_x 5.24
+set gate_xb 5.495
+set gate_pb 5.805
+set vss_right 6.06
+set vdd_left 4.73
+set vdd_right 5.75
+set q_keeper 6.57
+set gate_xn8 6.96
+set source_q 7.38
+set gate_xn7 7.635
+set qb 7.89
 
 # each tall strip starts 0.07 clear of the long gate beside it, which puts that gate 0.14 from its contact
 
 # nmos diffusion: x keeper joined to the input stack, output stack, q keeper
-devices::strip ndiff 0.12 1.64 {*}$keeper_n
-devices::strip ndiff 1.64 3.58 {*}$input_n
-devices::strip ndiff 3.79 5.73 {*}$output_n
-devices::strip ndiff 5.94 7.56 {*}$keeper_n
+devices::strip ndiff 0.12 2.12 {*}$keeper_n
+devices::strip ndiff 2.12 4.06 {*}$input_n
+devices::strip ndiff 4.27 6.21 {*}$output_n
+devices::strip ndiff 6.42 8.04 {*}$keeper_n
 
 # pmos diffusion: x keeper with precharge, output pull-up, q keeper
-devices::strip pdiff 0.12 2.45 {*}$keeper_p
-devices::strip pdiff 4.10 5.42 {*}$full_p
-devices::strip pdiff 5.94 6.75 {*}$keeper_p
-devices::strip pdiff 6.75 7.56 {*}$full_p
+devices::strip pdiff 0.12 2.93 {*}$keeper_p
+devices::strip pdiff 4.58 5.90 {*}$full_p
+devices::strip pdiff 6.42 7.23 {*}$keeper_p
+devices::strip pdiff 7.23 8.04 {*}$full_p
 
 # gates through both rows
 devices::gate $gate_xn5 0.13 3.24
-devices::gate $gate_xn6 0.13 3.24 0.60
 devices::gate $gate_pl 0.13 3.24
 devices::gate $gate_xa 0.20 3.26
 devices::gate $gate_xb 0.20 3.26
 devices::gate $gate_xn8 0.13 3.24 0.40
 devices::gate $gate_xn7 0.13 3.24
+
+# keeper on X: the NMOS half long, the PMOS half short, one gate joined at the well edge
+devices::gate $gate_xn6 0.13 $template::nwell_bottom 1.08
+devices::gate $gate_xp4 $template::nwell_bottom 3.24 0.60
 
 # gates of the nmos row alone
 devices::gate $gate_dl 0.13 1.58
@@ -108,8 +112,8 @@ column $source_q 2.015 $top
 
 # XB
 column $xb 0.33 3.04
-devices::metal $xb 2.43 1.40 2.59
-pad $gate_xn6 2.51
+devices::metal $xb 2.43 1.88 2.59
+pad $gate_xp4 2.51
 
 # X
 column $x_left 0.46 3.04
@@ -117,44 +121,44 @@ column $x_right 0.46 2.59
 devices::metal 0.54 0.80 0.75 1.06
 devices::metal 0.54 0.85 $x_left 1.01
 pad 0.62 0.93
-devices::metal $x_left 2.43 3.91 2.59
-pad 3.78 2.51
+devices::metal $x_left 2.43 4.39 2.59
+pad 4.26 2.51
 
 # X to the output stack over the top of the pull-up
-devices::poly 3.715 2.36 3.845 3.26
-devices::poly 3.715 3.13 [expr {$gate_xb + 0.065}] 3.26
+devices::poly 4.195 2.36 4.325 3.26
+devices::poly 4.195 3.13 [expr {$gate_xb + 0.065}] 3.26
 devices::poly [expr {$gate_xa - 0.065}] 1.45 [expr {$gate_xb + 0.065}] 1.58
 
 # D
-devices::poly 2.29 1.28 2.93 1.58
+devices::poly 2.77 1.28 3.41 1.58
 cut pc $source_d 1.43
 
 # P from the input stack to the output stack
-devices::poly [expr {$gate_pl - 0.065}] 1.76 4.00 1.89
-devices::poly 3.87 1.35 4.00 1.89
-pad 4.11 1.50
-pad 5.41 1.50
-devices::metal 3.98 1.42 4.43 1.58
-devices::metal 4.27 0.31 4.43 1.58
-devices::metal 5.09 0.31 5.25 1.58
-devices::metal 5.09 1.42 5.54 1.58
+devices::poly [expr {$gate_pl - 0.065}] 1.76 4.48 1.89
+devices::poly 4.35 1.35 4.48 1.89
+pad 4.59 1.50
+pad 5.89 1.50
+devices::metal 4.46 1.42 4.91 1.58
+devices::metal 4.75 0.31 4.91 1.58
+devices::metal 5.57 0.31 5.73 1.58
+devices::metal 5.57 1.42 6.02 1.58
 
 # Q
-devices::metal 4.63 0.705 4.89 1.205
+devices::metal 5.11 0.705 5.37 1.205
 column $q_x 0.705 2.955
-devices::metal 4.68 1.76 $q_keeper 1.92
-devices::metal $q_keeper 0.85 7.15 1.01
-devices::metal 6.94 0.80 7.15 1.06
-pad 7.07 0.93
+devices::metal 5.16 1.76 $q_keeper 1.92
+devices::metal $q_keeper 0.85 7.63 1.01
+devices::metal 7.42 0.80 7.63 1.06
+pad 7.55 0.93
 
 # QB
 column $qb 0.33 2.955
 pad $gate_xn8 1.48
-devices::metal 6.35 1.40 $qb 1.56
+devices::metal 6.83 1.40 $qb 1.56
 
 # pins
-devices::pin D input 2.495 1.30 2.785 2.245
-devices::pin P input 4.27 0.31 5.25 0.525 clock
-devices::pin Q output 5.895 0.33 6.17 3.04
+devices::pin D input 2.975 1.30 3.265 2.245
+devices::pin P input 4.75 0.31 5.73 0.525 clock
+devices::pin Q output 6.375 0.33 6.65 3.04
 
 devices::finish

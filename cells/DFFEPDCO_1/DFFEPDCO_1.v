@@ -15,10 +15,10 @@ module DFFEPDCO_1 (D, P, Q);
 
   specify
     // no D to Q fall can be characterised under precharge, so the fall takes the rise delay
-    (D => Q) = (0.0710, 0.0710);
-    (posedge P => (Q : D)) = (0.0685, 0.0424);
+    (D => Q) = (0.0703, 0.0703);
+    (posedge P => (Q : D)) = (0.0687, 0.0424);
     $setuphold(negedge P, posedge D, 0.3192, -0.0444);
-    $setuphold(posedge P, negedge D, 0.1264, 0.5441);
-    $width(posedge P, 0.2209);
+    $setuphold(posedge P, negedge D, 0.1264, 0.5414);
+    $width(posedge P, 0.2228);
   endspecify
 endmodule
