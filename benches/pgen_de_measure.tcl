@@ -123,7 +123,7 @@ proc pgen_de::measure {rows} {
     set edges [lsort -real -index 0 $edges]
 
     set result [dict create vdd $vdd]
-    foreach key {width_rise width_fall pulses_rise pulses_fall delay_rise delay_fall quiet} {
+    foreach key {width_rise width_fall pulses_rise pulses_fall delay_rise delay_fall peak quiet} {
         dict set result $key {}
     }
     set seen {}
@@ -151,6 +151,7 @@ proc pgen_de::measure {rows} {
         set rises [between $p_rising $time $next_time]
         set falls [between $p_falling $time $next_time]
         dict lappend result pulses_$kind [llength $rises]
+        dict lappend result peak [expr {[largest $rows 2 $time $next_start] / $vdd}]
         if {[llength $rises] == 0} {
             dict lappend result width_$kind 0.0
         } else {
@@ -184,7 +185,8 @@ proc pgen_de::measure {rows} {
     return $result
 }
 
-# "name = number" lines from the figures of the INV_4 generator and of the slow CLK one
+# "name = number" lines from the figures of the INV_4 generator and of the slow CLK one;
+# peak_frac is the lowest peak of both and quiet_frac the highest quiet level
 proc pgen_de::report {inv4 slow_clk} {
     set lines {}
     foreach {figures suffix} [list $inv4 "" $slow_clk _slow_clk] {
@@ -204,6 +206,8 @@ proc pgen_de::report {inv4 slow_clk} {
             }
         }
     }
+    set peak [tcl::mathfunc::min {*}[dict get $inv4 peak] {*}[dict get $slow_clk peak]]
+    lappend lines [format "peak_frac = %.4f" $peak]
     set quiet [tcl::mathfunc::max {*}[dict get $inv4 quiet] {*}[dict get $slow_clk quiet]]
     lappend lines [format "quiet_frac = %.4f" $quiet]
     return $lines

@@ -123,6 +123,29 @@ test quiet_generators {quiet_frac is the greater of the two generators, in eithe
     list [lindex [pgen_de::report $under $over] end] [lindex [pgen_de::report $over $under] end]
 } {{quiet_frac = 0.1100} {quiet_frac = 0.1100}}
 
+test peak_under {a peak of 0.899 VDD at 1.08 V is read as 0.899, under the limit} {
+    lindex [pgen_de::report [figures peak_0899.dat] [figures nominal/pgen_de_slow_clk.dat]] end-1
+} {peak_frac = 0.8990}
+
+test peak_over {a peak of 0.901 VDD at 1.08 V is read as 0.901} {
+    lindex [pgen_de::report [figures peak_0901.dat] [figures nominal/pgen_de_slow_clk.dat]] end-1
+} {peak_frac = 0.9010}
+
+test peak_orders {the lower of two peaks is kept, in either order} {
+    list [near [tcl::mathfunc::min {*}[dict get [figures peak_092_095.dat] peak]] 0.92 0.001] \
+        [near [tcl::mathfunc::min {*}[dict get [figures peak_095_092.dat] peak]] 0.92 0.001]
+} {ok ok}
+
+test peak_generators {peak_frac is the lower of the two generators, in either order} {
+    set low [figures peak_0899.dat]
+    set high [figures peak_0901.dat]
+    list [lindex [pgen_de::report $low $high] end-1] [lindex [pgen_de::report $high $low] end-1]
+} {{peak_frac = 0.8990} {peak_frac = 0.8990}}
+
+test peak_runt {a runt's peak is read, so it fails the row} {
+    lindex [pgen_de::report [figures runt.dat] [figures nominal/pgen_de_slow_clk.dat]] end-1
+} {peak_frac = 0.4500}
+
 test startup_ignored {the first edge of each kind is start-up and is not measured} {
     set measured [figures startup.dat]
     list [dict get $measured pulses_rise] [dict get $measured pulses_fall] \
@@ -134,7 +157,7 @@ test clk_moving {a bump on P after the next CLK edge has left its rail is not a 
     list [near [dict get $measured quiet] 0 0.001] [dict get $measured pulses_rise]
 } {ok {1 1 1}}
 
-test script_output {the script prints one line per measured edge and one quiet_frac} -body {
+test script_output {the script prints one line per measured edge, one peak_frac and one quiet_frac} -body {
     run_script [file join $cases nominal]
 } -result [list 0 [join {
     {width_rise_ps = 150.00} {width_rise_ps = 150.00} {width_rise_ps = 150.00}
@@ -149,7 +172,7 @@ test script_output {the script prints one line per measured edge and one quiet_f
     {pulses_fall_slow_clk = 1} {pulses_fall_slow_clk = 1} {pulses_fall_slow_clk = 1}
     {delay_rise_slow_clk_ps = 120.00} {delay_rise_slow_clk_ps = 120.00} {delay_rise_slow_clk_ps = 120.00}
     {delay_fall_slow_clk_ps = 90.00} {delay_fall_slow_clk_ps = 90.00} {delay_fall_slow_clk_ps = 90.00}
-    {quiet_frac = 0.0000}
+    {peak_frac = 1.0000} {quiet_frac = 0.0000}
 } \n] {}]
 
 test script_signoff_dir {the script reads the run folder from SIGNOFF_DIR} -body {

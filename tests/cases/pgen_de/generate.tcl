@@ -168,6 +168,15 @@ case quiet_011.dat 1.08 $sharp 150e-12 170e-12 [dict create 4 [bumped 0.11]]
 case quiet_003_006.dat 1.2 $sharp 150e-12 170e-12 [dict create 2 [bumped 0.03] 5 [bumped 0.06]]
 case quiet_006_003.dat 1.2 $sharp 150e-12 170e-12 [dict create 2 [bumped 0.06] 5 [bumped 0.03]]
 
+# rounded pulses, each a triangle peaking at a share of VDD, on one or two measured edges
+proc peaked {level} {
+    return [format {list [bump [expr {$time + $delay + 50e-12}] [expr {%s * $vdd}]]} $level]
+}
+case peak_0899.dat 1.08 $sharp 150e-12 170e-12 [dict create 4 [peaked 0.899]]
+case peak_0901.dat 1.08 $sharp 150e-12 170e-12 [dict create 4 [peaked 0.901]]
+case peak_092_095.dat 1.2 $sharp 150e-12 170e-12 [dict create 3 [peaked 0.92] 6 [peaked 0.95]]
+case peak_095_092.dat 1.2 $sharp 150e-12 170e-12 [dict create 3 [peaked 0.95] 6 [peaked 0.92]]
+
 # two bumps in one window, in both orders
 set low_high {list [pulse $vdd [expr {$time + $delay}] $width] [bump [expr {$time + 0.8e-9}] [expr {0.03 * $vdd}]] [bump [expr {$time + 1.4e-9}] [expr {0.06 * $vdd}]]}
 set high_low {list [pulse $vdd [expr {$time + $delay}] $width] [bump [expr {$time + 0.8e-9}] [expr {0.06 * $vdd}]] [bump [expr {$time + 1.4e-9}] [expr {0.03 * $vdd}]]}
