@@ -88,22 +88,14 @@ Each generator group is one row, placed in chain order from the left. A row star
      - group
      - sites
      - TAPs at site
-   * - 0
-     - CD chain, generator 0
+   * - 0 and 4
+     - generator 0 of the CD and EP chains
      - 148
      - 0, 67, 145
-   * - 1 to 3
-     - CD chain, generators 1 to 3
+   * - 1 to 3 and 5 to 7
+     - generators 1 to 3 of the CD and EP chains
      - 157
      - 0, 76, 154
-   * - 4
-     - EP chain, generator 0
-     - 144
-     - 0, 66, 141
-   * - 5 to 7
-     - EP chain, generators 1 to 3
-     - 153
-     - 0, 75, 150
 
 The core is as wide as the longest row and as high as the rows. The die adds 7 sites (3.36 um) on the left and right and one row on the top and bottom, so that the site grid, the rows and the pin tracks all stay on multiples of the die origin.
 
@@ -165,7 +157,7 @@ block/stream.py reads the DEF with the kit's KLayout layer map and takes every c
 Figures
 -------
 
-The figures below are those of build/block/report.txt after ``make block`` on commit 3c63390, on a machine with 8 cores, with two INV_1 pairs between consecutive bits. The flow's time was measured on commit f08c362, with one pair. The typical and slow corners are those of the Liberty, and both use the one RC corner of the SPEF.
+The figures below are those of build/block/report.txt after ``make block`` on commit 8bb2935, on a machine with 8 cores, with two INV_1 pairs between consecutive bits. The flow's time was measured on commit f08c362, with one pair and DFFEPDCO_1 one site narrower. The typical and slow corners are those of the Liberty, and both use the one RC corner of the SPEF.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +171,9 @@ The figures below are those of build/block/report.txt after ``make block`` on co
    * - cells
      - 194 (8 PGEN_DE, 16 DFFCD_1, 16 DFFEPDCO_1, 130 INV_1 and 24 TAP)
    * - cell area
-     - 1970.84 um2, 100% of the rows and 97.3% of the core
+     - 1996.65 um2, 100% of the rows and 98.6% of the core
    * - routed signal wire
-     - 1105.3 um over 174 nets (report_wire_length); detailed routing reports 1109 um and 439 vias
+     - 1124.9 um over 174 nets (report_wire_length); detailed routing reports 1128 um and 448 vias
    * - antenna violations (check_antennas)
      - 0
    * - ``make block``
@@ -202,7 +194,7 @@ The flow's report takes the clock slews at the generators' CLK pins with an idea
      - 178.3
      - 150.5
 
-PGEN_DE's max_capacitance on P is 29.9 fF at the typical corner and 28.9 fF at the slow one. The totals below are the pins' capacitance from the Liberty and the wire capacitance of the SPEF.
+PGEN_DE's max_capacitance on P is 30.0 fF at the typical corner and 28.9 fF at the slow one. The totals below are the pins' capacitance from the Liberty and the wire capacitance of the SPEF.
 
 .. list-table::
    :header-rows: 1
@@ -229,38 +221,38 @@ PGEN_DE's max_capacitance on P is 29.9 fF at the typical corner and 28.9 fF at t
      - 32.17
    * - p_cd_3
      - 37.7
-     - 3.71
-     - 30.19
-     - 29.11
+     - 3.61
+     - 30.09
+     - 29.01
    * - p_ep_0
-     - 47.5
-     - 5.29
-     - 31.37
-     - 30.41
+     - 51.7
+     - 5.97
+     - 32.49
+     - 31.09
    * - p_ep_1
-     - 48.2
-     - 7.27
-     - 33.35
-     - 32.39
-   * - p_ep_2
-     - 47.5
+     - 49.7
      - 9.76
-     - 35.84
+     - 36.28
      - 34.88
+   * - p_ep_2
+     - 49.4
+     - 6.10
+     - 32.62
+     - 31.22
    * - p_ep_3
-     - 47.5
-     - 4.75
-     - 30.83
-     - 29.87
+     - 49.4
+     - 4.57
+     - 31.09
+     - 29.69
 
 Sign-off
 --------
 
-``signoff run signoff/flick.toml --only routed`` passes on commit 3c63390. The block uses all five row cells as they are now drawn, LVS matches 1164 devices, and the kit's KLayout DRC deck finds no violation. The routed check does not judge timing, antennas or density.
+``signoff run signoff/flick.toml`` passes its routed check on commit 8bb2935. The block uses all five row cells as they are now drawn, LVS matches 1164 devices, and the kit's KLayout DRC deck finds no violation. The routed check does not judge timing, antennas or density.
 
 Limits
 ------
 
-The P nets exceed PGEN_DE's max_capacitance on all 8 nets at both corners, by up to 5.9 fF, so the block does not keep to the generator's rating of four bits and 20 um of wire. Four DFFCD_1 in one row put their P pins at least 24.5 um apart, and the four hold inverters before each bit but a group's first add 17.3 um more. With one pair between bits (commit f08c362) 6 of 8 nets were over at the typical corner. A trial of ``make block`` on that commit, with block/rows.tcl changed to place a group's hold pairs ahead of its generator so that the four bits abut, cut the P wire to 20 to 31 um but raised its extracted capacitance to 3.4 to 6.3 fF and the block's total wire to 2782 um. That order was not kept. signoff/pending lists the overload.
+The P nets exceed PGEN_DE's max_capacitance on all 8 nets at both corners, by up to 6.3 fF, so the block does not keep to the generator's rating of four bits and 20 um of wire. Four DFFCD_1 in one row put their P pins at least 24.5 um apart, and the four hold inverters before each bit but a group's first add 17.3 um more. With one pair between bits (commit f08c362) 6 of 8 nets were over at the typical corner. A trial of ``make block`` on that commit, with block/rows.tcl changed to place a group's hold pairs ahead of its generator so that the four bits abut, cut the P wire to 20 to 31 um but raised its extracted capacitance to 3.4 to 6.3 fF and the block's total wire to 2782 um. That order was not kept. signoff/pending lists the overload.
 
 OpenSTA's max_capacitance check names five of the eight P pins, in flow.log and in ``make timing``, and on commit f08c362 it reported the typical totals at the slow corner too. The totals above are computed from the pins and the SPEF and differ from it. The block's timing is described in doc/block_timing.rst.

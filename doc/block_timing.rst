@@ -13,7 +13,7 @@ The two corners run separately. With both defined in one run, OpenSTA 3.1.0 took
 Setup and hold
 --------------
 
-The worst slacks of ``make timing`` on commit 3c63390, from report_worst_slack:
+The worst slacks of ``make timing`` on commit 8bb2935, from report_worst_slack:
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Hold rule
 
 A pulsed latch holds only if its D cannot change while its own pulse is high. For every path into a P-clocked D, the least delay from the rise of the launching pulse must therefore exceed the longest capturing pulse plus the skew of the capturing generator after the launching one. block/hold_rule.tcl takes the paths of OpenSTA's hold report into every latch D (JSON), and for each D and capturing pulse clock it keeps the least data arrival. It then takes the rise and fall of the capturing pulse at the latch's P pin, and the rise of the launching pulse. The slack is the least delay less the pulse and the skew, which equals the least arrival less the fall of the capturing pulse. OpenSTA's JSON gives times to four significant digits, so figures near 4 ns, for the pulse after the falling edge, are rounded to 1 ps.
 
-With one INV_1 pair between consecutive bits, as first planned, the rule failed on the routed block by up to 12 ps at the typical corner and 23 ps at the slow corner. block/generate.tcl therefore puts two pairs between consecutive bits. The table gives, for each D, the capturing pulse with the smaller slack, from ``make timing`` on commit 3c63390. The first bit of a chain is fed from its port and has no launching pulse.
+With one INV_1 pair between consecutive bits, as first planned, the rule failed on the routed block by up to 12 ps at the typical corner and 23 ps at the slow corner. block/generate.tcl therefore puts two pairs between consecutive bits. The table gives, for each D, the capturing pulse with the smaller slack, from ``make timing`` on commit 8bb2935. The first bit of a chain is fed from its port and has no launching pulse.
 
 .. list-table::
    :header-rows: 1
@@ -95,18 +95,18 @@ With one INV_1 pair between consecutive bits, as first planned, the rule failed 
      - 111.1 to 114.8
    * - bit_cd_8
      - gen_cd_1
-     - 244.0
+     - 252.0
      - 130.0
      - 0.0
-     - 114.0
-     - 400.7
+     - 122.0
+     - 413.7
      - 215.9
      - 1.2
-     - 183.6
+     - 196.6
    * - bit_cd_9 to bit_cd_11
      - gen_cd_2
      - 202.0 to 205.0
-     - 130.0 to 131.0
+     - 130.0
      - 0.0 to 1.0
      - 71.0 to 74.0
      - 330.4 to 335.5
@@ -115,110 +115,110 @@ With one INV_1 pair between consecutive bits, as first planned, the rule failed 
      - 113.8 to 118.5
    * - bit_cd_12
      - gen_cd_2
-     - 248.0
+     - 234.0
      - 131.0
      - -5.0
-     - 122.0
-     - 406.3
+     - 108.0
+     - 383.3
      - 217.3
-     - -6.9
-     - 195.9
+     - -7.0
+     - 173.0
    * - bit_cd_13 to bit_cd_15
      - gen_cd_3
-     - 200.0 to 201.0
+     - 200.0 to 202.0
      - 131.0 to 132.0
      - 0.0 to 1.0
-     - 68.0 to 69.0
-     - 328.2 to 329.2
+     - 68.0 to 70.0
+     - 328.3 to 329.3
      - 217.3
      - 0.3 to 1.0
-     - 110.3 to 111.0
+     - 110.4 to 111.1
    * - bit_ep_0
      - port d_ep
      -
-     - 126.3
+     - 126.0
      -
-     - 431.3
+     - 430.8
      -
-     - 216.3
+     - 216.1
      -
-     - 71.3
+     - 70.7
    * - bit_ep_1 to bit_ep_3
      - gen_ep_0
-     - 187.0 to 189.0
+     - 187.0 to 191.0
      - 130.0 to 131.0
      - 0.0 to 1.0
-     - 57.0 to 58.0
-     - 308.4 to 309.6
-     - 216.3
-     - 0.1
-     - 92.0 to 93.2
+     - 56.0 to 60.0
+     - 308.3 to 313.8
+     - 216.1
+     - 0.1 to 0.5
+     - 91.7 to 97.2
    * - bit_ep_4
      - gen_ep_0
-     - 228.0
-     - 131.0
-     - 1.0
-     - 96.0
-     - 377.3
-     - 215.3
-     - 2.9
-     - 159.1
+     - 239.0
+     - 129.0
+     - 3.0
+     - 107.0
+     - 392.7
+     - 214.1
+     - 5.0
+     - 173.6
    * - bit_ep_5 to bit_ep_7
      - gen_ep_1
-     - 187.0 to 191.0
-     - 130.0
+     - 190.0 to 191.0
+     - 129.0
      - 0.0 to 1.0
-     - 57.0 to 60.0
-     - 308.2 to 313.4
-     - 215.3 to 215.4
-     - 0.1
-     - 92.8 to 97.9
+     - 61.0 to 62.0
+     - 311.5 to 313.4
+     - 214.1
+     - 0.1 to 0.2
+     - 97.3 to 99.2
    * - bit_ep_8
      - gen_ep_1
-     - 237.0
-     - 129.0
-     - 2.0
-     - 106.0
-     - 390.1
-     - 214.2
-     - 3.3
-     - 172.6
+     - 240.0
+     - 130.0
+     - -4.0
+     - 114.0
+     - 396.3
+     - 215.9
+     - -5.8
+     - 186.2
    * - bit_ep_9 to bit_ep_11
      - gen_ep_2
-     - 189.0 to 190.0
-     - 129.0
+     - 190.0 to 191.0
+     - 130.0
      - 0.0
      - 60.0 to 61.0
-     - 310.5 to 312.8
-     - 214.1 to 214.2
-     - 0.1 to 0.2
-     - 96.2 to 98.5
+     - 311.0 to 314.1
+     - 215.9
+     - 0.1
+     - 95.0 to 98.1
    * - bit_ep_12
      - gen_ep_2
-     - 236.0
+     - 237.0
      - 131.0
-     - -5.0
-     - 110.0
-     - 389.3
-     - 216.5
-     - -7.9
-     - 180.7
+     - -2.0
+     - 108.0
+     - 390.8
+     - 216.6
+     - -2.8
+     - 177.0
    * - bit_ep_13 to bit_ep_15
      - gen_ep_3
-     - 187.0 to 189.0
-     - 131.0
-     - 0.0
-     - 56.0 to 58.0
-     - 306.0 to 311.2
-     - 216.5 to 216.6
+     - 189.0 to 190.0
+     - 130.0 to 131.0
+     - 0.0 to 1.0
+     - 58.0 to 59.0
+     - 309.5 to 311.6
+     - 216.6
      - 0.1
-     - 89.4 to 94.5
+     - 92.8 to 94.9
 
-The least slack is 56.0 ps at the typical corner (bit_ep_14 and bit_ep_15) and 71.3 ps at the slow corner (bit_ep_0, from its port). The least slack of a path from a latch at the slow corner is 89.4 ps. These are nominal figures. The rule of the plan also asks for three sigma of the combined mismatch of pulse width, generator delay, P to Q and the hold delay, which is not built yet and stands in signoff/pending (second review case 4).
+The least slack is 56.0 ps at the typical corner (bit_ep_2) and 70.7 ps at the slow corner (bit_ep_0, from its port). The least slack of a path from a latch at the slow corner is 91.7 ps. These are nominal figures. The rule of the plan also asks for three sigma of the combined mismatch of pulse width, generator delay, P to Q and the hold delay, which is not built yet and stands in signoff/pending (second review case 4).
 
 Open items
 ----------
 
-The P nets carry more than PGEN_DE's max_capacitance of 29.9 fF (typical) and 28.9 fF (slow). OpenSTA's max_capacitance check reports five of the eight P pins at both corners, and doc/block.rst gives every P net's load. The delay tables of PGEN_DE end at max_capacitance, so OpenSTA extrapolates the pulses on those nets. This stands in signoff/pending with the block's placement.
+The P nets carry more than PGEN_DE's max_capacitance of 30.0 fF (typical) and 28.9 fF (slow). OpenSTA's max_capacitance check reports six of the eight P pins at the typical corner and five at the slow one, and doc/block.rst gives every P net's load. The delay tables of PGEN_DE end at max_capacitance, so OpenSTA extrapolates the pulses on those nets. This stands in signoff/pending with the block's placement.
 
 Every generator CLK pin is driven by its own INV_1, and its slew is below the 300 ps max_transition at both corners (doc/block.rst). No max_slew or min_pulse_width check is violated.

@@ -73,7 +73,7 @@ Tables
      - CLK slew 0.02, 0.05, 0.1, 0.2, 0.3
      - 0.001 to the rated load in quarters
 
-The storage cells' Q has a max_capacitance of 0.03 pF, the largest load at which benches/q_load_capture.sh saw the generator's own pulse capture both values at both corners, and their tables end there. The Monte Carlo headroom below it comes with pulse_margin. PGEN_DE's rated load is four P pins of the storage cell with the larger P capacitance and 20 um of wire at the 0.173 fF/um of the OpenROAD platform's signal wires. It is 0.0299 pF at the typical and 0.0289 pF at the slow corner, and it is PGEN_DE's max_capacitance. CLK and P have a max_transition of 0.3 ns.
+The storage cells' Q has a max_capacitance of 0.03 pF, the largest load at which benches/q_load_capture.sh saw the generator's own pulse capture both values at both corners, and their tables end there. The Monte Carlo headroom below it comes with pulse_margin. PGEN_DE's rated load is four P pins of the storage cell with the larger P capacitance and 20 um of wire at the 0.173 fF/um of the OpenROAD platform's signal wires. It is 0.0300 pF at the typical and 0.0289 pF at the slow corner, and it is PGEN_DE's max_capacitance. CLK and P have a max_transition of 0.3 ns.
 
 An input pin's capacitance is the middle of the range of its charge over swing, from the supply of a 20 ps ramp, over every input edge of one sequence with the outputs at the first load. For the storage cells the sequence moves D with P low and high and P with D low and high.
 
@@ -126,7 +126,7 @@ A search has 8 steps and checks its bracket at both ends first. A bracket that w
 
 The falling-D hold is measured from Q = 0 alone. With Q already 1, DFFCD_1 does not discharge X, so a D that falls while P is still high pulls Q down with nothing to hold it, and no hold exists while P stays high. That hold is the pulse itself, and the block's hold rule (every path into a P-clocked D longer than the longest pulse and the skew) has to cover it.
 
-DFFEPDCO_1 precharges X through one 0.3 um PMOS against the long half of its keeper. In a probe deck on the extracted netlist, with D high and a 200 ps pulse, X came back to 90% of VDD 0.66 ns (typical) and 0.85 ns (slow) after P fell, and to 99% after 0.75 and 0.99 ns. A P that rises again sooner gives a slower fall of Q. The Liberty has no minimum low time of P yet, and the trials keep P low for longer than this.
+DFFEPDCO_1 precharges X through one 0.3 um PMOS against the NMOS half of its keeper, which is 1.08 um long so that the precharge device wins at the lowest supply and temperature of the specification's span. The precharge bench (benches/precharge.sp) measures the time from the fall of a 200 ps pulse that discharged X, with D high and 25.5 fF on Q, until X is back at 0.95 VDD. In the sign-off run of commit 8bb2935 it was 470 ps at the typical and 601 ps at the slow corner, and 787 ps at ss 1.08 V 25 C, the slowest crossing of 1.08 to 1.2 V and 25 to 125 C. With the kit's mismatch at 1.08 V and 25 C, 16 samples took at most 714 ps on typical and 1006 ps on slow silicon. ngspice's own measure of the same time, printed by the deck, agreed with the post script within 0.1 ps in every run. A P that rises again sooner gives a slower fall of Q. The Liberty has no minimum low time of P yet, and the trials keep P low for longer than this.
 
 Pulse generator
 ---------------
@@ -167,7 +167,7 @@ signoff does not simulate these tables again, since PGEN_DE's logic and arcs sta
 Figures
 -------
 
-The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P and D, beside sg13g2_dfrbp_1 with 20 ps on CLK and D, from ``tclsh char/summary.tcl LIBERTY CELL CLOCK 0.02 0.0255`` on the Liberty of commit 78a3452 and on the kit's Liberty. A storage cell's P comes from PGEN_DE, whose CLK to P delay at its rated load adds 213 ps (typical) and 344 ps (slow) to P to Q (pgen_de bench, CLK from INV_4).
+The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P and D, beside sg13g2_dfrbp_1 with 20 ps on CLK and D, from ``tclsh char/summary.tcl LIBERTY CELL CLOCK 0.02 0.0255`` on the Liberty of commit 8bb2935 and on the kit's Liberty. A storage cell's P comes from PGEN_DE, whose CLK to P delay at its rated load adds 213 ps (typical) and 344 ps (slow) to P to Q (pgen_de bench, CLK from INV_4).
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P
      - sg13g2_dfrbp_1
    * - P or CLK to Q rise, typical
      - 114.1
-     - 96.6
+     - 96.7
      - 255.1
    * - P or CLK to Q fall, typical
      - 76.8
@@ -206,11 +206,11 @@ The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P
      - 113.9 (CLK high)
    * - P or CLK to Q rise, slow
      - 178.3
-     - 147.7
+     - 147.9
      - 395.2
    * - P or CLK to Q fall, slow
      - 120.8
-     - 123.4
+     - 123.3
      - 362.8
    * - setup, rising D, slow
      - 97.2
@@ -218,11 +218,11 @@ The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P
      - 188.6
    * - setup, falling D, slow
      - 125.9
-     - 36.7
+     - 35.1
      - 183.5
    * - hold, rising D, slow
      - -75.0
-     - -62.8
+     - -64.3
      - -93.2
    * - hold, falling D, slow
      - 127.5

@@ -81,7 +81,7 @@ First review
      - The padded die is tried as the routed block, and if signoff cannot serve it a 'tool:' row stands with the kit's DRC deck and Magic with Netgen in its place.
      - not built yet: make chip
 
-The behavioural rows of the specification are measured by the x_activity, q_dip and retention benches on the extracted netlists, and finding 12 rests on the retention bench. The intact values below were printed by `signoff run signoff/flick.toml --only spec` on commit d4b4be3. The faulted values were printed by `signoff run signoff/flick.toml --only faults` on commit 42265f5, which runs only the row that each fault names: x_excess_prbs under no_n5 and q_droop_frac under keeper_cut_design. The other patterns were not run under no_n5. x_excess is the number of X discharges of DFFCD_1 less the rising D transitions that Q follows (both given in parentheses) over each 16-bit pattern. The figures of DFFEPDCO_1 are recorded beside them and bind nothing. Its Q dip is a narrow spike whose depth depends on the time step: the stream at a 5 ps step gave 0.0835 at the typical corner, against 0.0703 at the bench's 20 ps step, while the dip of DFFCD_1 was 0.0041 at both steps.
+The behavioural rows of the specification are measured by the x_activity, q_dip and retention benches on the extracted netlists, and finding 12 rests on the retention bench. The intact values below were printed by the sign-off run of `make test` on commit 8bb2935. The faulted values were printed by `signoff run signoff/flick.toml --only faults` on commit 42265f5, which runs only the row that each fault names: x_excess_prbs under no_n5 and q_droop_frac under keeper_cut_design. The other patterns were not run under no_n5. x_excess is the number of X discharges of DFFCD_1 less the rising D transitions that Q follows (both given in parentheses) over each 16-bit pattern. The figures of DFFEPDCO_1 are recorded beside them and bind nothing. Its Q dip is a narrow spike whose depth depends on the time step: the stream at a 5 ps step (benches/stream_extracted.sh on the same commit) gave 0.0827 at the typical corner, against 0.0707 at the bench's 20 ps step, while the dip of DFFCD_1 was 0.0041 and 0.0040.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ The behavioural rows of the specification are measured by the x_activity, q_dip 
      - not run
    * - q_dip_frac, DFFCD_1 (VDD)
      - at most 0.05
-     - 0.0041
+     - 0.0040
      - 0.0044
      -
      -
@@ -136,8 +136,8 @@ The behavioural rows of the specification are measured by the x_activity, q_dip 
      -
    * - epdco_q_dip_frac, DFFEPDCO_1 (VDD)
      - none
-     - 0.0703
-     - 0.0643
+     - 0.0707
+     - 0.0647
      -
      -
 
@@ -324,3 +324,21 @@ Probe of the Liberty form
      - false confidence
      - Latch Verilog models with every arc in specify. max_capacitance stands on the pulse_margin rows at that load.
      - the logic and liberty checks at both corners, passing on commit 78a3452; not built yet: the pulse_margin rows (batch 2)
+
+Faults found in the built cells
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 24 28
+
+   * - issue
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - At ss 1.08 V 25 C, X of DFFEPDCO_1 stayed at 0.38 VDD after a discharge.
+     - bits lost
+     - The keeper's NMOS half is 1.08 um long.
+     - the precharge bench, rows epdco_precharge and epdco_precharge_mismatch

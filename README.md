@@ -8,11 +8,11 @@ Flick is a cell library for IHP SG13G2 with pulsed, low-clock-power flip-flops o
 | --- | --- | --- | --- | --- |
 | PGEN_DE | one pulse on P after each edge of CLK, for up to four storage bits | CLK, P | 29 | 46.77 |
 | DFFCD_1 | conditional discharge flip-flop, captures D while P is high | D, P, Q | 17 | 27.42 |
-| DFFEPDCO_1 | ep-DCO, captures D while P is high | D, P, Q | 16 | 25.80 |
+| DFFEPDCO_1 | ep-DCO, captures D while P is high | D, P, Q | 17 | 27.42 |
 | INV_1 | minimum inverter, the FO14 load unit | A, Y | 3 | 4.84 |
 | TAP | NWell tie to VDD and substrate tie to VSS | none | 3 | 4.84 |
 
-Areas are the CELL.area_um2 figures of `signoff run signoff/flick.toml`.
+Areas are the CELL.area_um2 figures of `signoff run signoff/flick.toml` on commit 8bb2935.
 
 Every cell has VDD and VSS on its Metal1 rails. Cells are tapless, so TAP must be placed at both ends of every row and at most every 36 um between.
 
