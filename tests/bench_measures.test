@@ -7,6 +7,7 @@ source [file join $root benches x_activity_measure.tcl]
 source [file join $root benches q_dip_measure.tcl]
 source [file join $root benches retention_measure.tcl]
 source [file join $root benches precharge_measure.tcl]
+source [file join $root benches capture_measure.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench_measures.[pid]]
 file delete -force $scratch
@@ -323,6 +324,56 @@ test precharge_script_header {another bench's file fails} -body {
     file copy -force [file join $cases q_dip nominal q_dip.dat] [file join $scratch other precharge.dat]
     run_script precharge_measure.tcl [file join $scratch other]
 } -match glob -result {1 {} {precharge_measure: *precharge.dat: header is 'time cd ep v(vdd)', not 'time v(p) x v(q) v(vdd)'}}
+
+# capture
+
+proc lost_bits {name} {
+    global cases
+    set rows [waveform::read [file join $cases capture $name capture.dat] $capture::columns]
+    return [list [capture::lost $rows 2] [capture::lost $rows 3]]
+}
+
+test capture_nominal {ideal bits of prbs and 1010 are all held} {
+    lost_bits nominal
+} {0 0}
+
+test capture_cd_lost {a 0 that DFFCD_1 does not take is one lost bit of its own} {
+    lost_bits cd_lost
+} {1 0}
+
+test capture_ep_lost {a 0 that DFFEPDCO_1 does not take is one lost bit of its own} {
+    lost_bits ep_lost
+} {0 1}
+
+test capture_just_over {Q 0.001 VDD over VDD/2 when a 0 is read is lost} {
+    lost_bits q_just_over
+} {1 0}
+
+test capture_just_under {Q 0.001 VDD under VDD/2 when a 0 is read is held} {
+    lost_bits q_just_under
+} {0 0}
+
+test capture_d_late {a D that is not on its bit's side at the capture edge fails} -body {
+    lost_bits d_late
+} -returnCodes error -result {D is not 1 at the capture edge at 1.5000e-08 s}
+
+test capture_short {a run that ends before the last read fails} -body {
+    lost_bits short
+} -returnCodes error -result {the waveform ends at 1.3000e-07 s, before the bit read at 1.3050e-07 s}
+
+test capture_script {the script prints the lost bits of both cells} -body {
+    run_script capture_measure.tcl [file join $cases capture cd_lost]
+} -result [list 0 "cd_lost_bits = 1\nep_lost_bits = 0" {}]
+
+test capture_script_missing {a missing file fails} -body {
+    run_script capture_measure.tcl [file join $cases capture]
+} -match glob -result {1 {} {capture_measure: *capture/capture.dat: no such file}}
+
+test capture_script_header {another bench's file fails} -body {
+    file mkdir [file join $scratch other_capture]
+    file copy -force [file join $cases q_dip nominal q_dip.dat] [file join $scratch other_capture capture.dat]
+    run_script capture_measure.tcl [file join $scratch other_capture]
+} -match glob -result {1 {} {capture_measure: *capture.dat: header is 'time cd ep v(vdd)', not 'time d cd ep v(vdd)'}}
 
 test cases_current {the committed cases are what generate.tcl writes} -body {
     set fresh [file join $scratch generated]

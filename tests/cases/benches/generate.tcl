@@ -219,6 +219,43 @@ proc main {here} {
     }
     write_garbled [file join $here garbled] [file join $q_folder nominal q_dip.dat]
 
+    # capture runs of prbs and 1010 with ideal bits; bit 12, a 0 after a 1 captured at
+    # 51 ns, falls only to the share of VDD given and rises again with bit 13 at 55.1 ns
+    set k_folder [file join $here capture]
+    lassign [stream_traces {prbs 1010} cd $vdd] d x q
+    foreach {name cd_level ep_level} {
+        nominal 0.0 0.0
+        cd_lost 1.0 0.0
+        ep_lost 0.0 1.0
+        q_just_over 0.501 0.0
+        q_just_under 0.499 0.0
+    } {
+        set columns [list $d [held $q 51.1e-9 55.1e-9 [expr {$cd_level * $vdd}]] \
+            [held $q 51.1e-9 55.1e-9 [expr {$ep_level * $vdd}]]]
+        write_waveform [file join $k_folder $name capture.dat] {d cd ep} $columns $vdd
+    }
+
+    # D one bit late, so that it is still 1 at the capture of bit 12
+    set late {}
+    foreach {time value} $d {
+        lappend late [expr {$time + 4e-9}] $value
+    }
+    write_waveform [file join $k_folder d_late capture.dat] {d cd ep} [list [linsert $late 0 0.0 0.0] $q $q] $vdd
+
+    # the run stops at 130 ns, before the last bits are read
+    set cut {}
+    foreach trace [list $d $q $q] {
+        set kept {}
+        foreach {time value} $trace {
+            if {$time <= 130e-9} {
+                lappend kept $time $value
+            }
+        }
+        lappend kept 130e-9 [lindex $kept end]
+        lappend cut $kept
+    }
+    write_waveform [file join $k_folder short capture.dat] {d cd ep} $cut $vdd
+
     # precharge runs to 10 ns with a pulse from 1.01 to 1.21 ns at VDD/2; X falls in it and
     # climbs from its least level at 1.21 ns, so from 0 it passes 0.95 VDD 500 ps later
     set c_folder [file join $here precharge]
@@ -291,6 +328,19 @@ proc write_precharge {path vdd pulses x_least x_top q_top} {
         [expr {1.21e-9 + $climb}] [expr {$x_top * $vdd}] 10e-9 [expr {$x_top * $vdd}]]
     set q [list 0.0 0.0 1.1e-9 0.0 1.2e-9 [expr {$q_top * $vdd}] 10e-9 [expr {$q_top * $vdd}]]
     write_waveform $path {v(p) x v(q)} [list $p $x $q] $vdd
+}
+
+# a trace with its value replaced by a level from start to stop, with 100 ps steps
+proc held {vertices start stop level} {
+    set result {}
+    foreach {time value} $vertices {
+        if {$time < $start - 1e-15 || $time > $stop + 100e-12 + 1e-15} {
+            lappend result $time $value
+        }
+    }
+    set before [level_at $vertices $start]
+    set after [level_at $vertices [expr {$stop + 100e-12}]]
+    return [merge $result [list $start $before [expr {$start + 100e-12}] $level $stop $level [expr {$stop + 100e-12}] $after]]
 }
 
 # broken copies of a q_dip file

@@ -66,6 +66,7 @@ The block in block/ holds two 16-bit shift registers, one of DFFCD_1 and one of 
 | bench | what it runs |
 | --- | --- |
 | benches/pgen_de.sp | the pgen_de bench of signoff/flick.toml: PGEN_DE at its rated load of four DFFCD_1 P pins and 20 um of wire, CLK from INV_4 and from a 300 ps edge, measured by benches/pgen_de_measure.tcl |
+| benches/capture.sp | the capture bench of signoff/flick.toml: PGEN_DE driving four bits of each storage cell, the bit under test with Q at its max_capacitance of 30 fF, on the stream and 1010 at every crossing of 1.08 to 1.2 V and 25 to 125 C, measured by benches/capture_measure.tcl |
 | benches/precharge.sp | the precharge bench of signoff/flick.toml: DFFEPDCO_1 with D high and one 200 ps pulse, the time X takes to return to 0.95 VDD after P falls, at every crossing of 1.08 to 1.2 V and 25 to 125 C and with mismatch, measured by benches/precharge_measure.tcl |
 | benches/schematic_stream.sp | the paper's set-up (inverter-driven D and CLK, FO14 load, PGEN_DE at 125 MHz) on the schematics, with the 16-cycle stream and the patterns 1010, 1111 and 0000 |
 | benches/stream_extracted.sh | the same deck on the netlists that `signoff extract` writes, at the typical or the slow corner |
