@@ -7,9 +7,9 @@ XP1 A1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XN2 A2 A1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XP2 A2 A1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u
 XN3 A3 A2 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
-XP3 A3 A2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+XP3 A3 A2 VDD VDD sg13_lv_pmos w=0.82u l=0.13u
 XN4 A4 A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP4 A4 A3 VDD VDD sg13_lv_pmos w=0.92u l=0.13u
+XP4 A4 A3 VDD VDD sg13_lv_pmos w=0.74u l=0.13u
 
 * pulse window
 * the gate pulls Z low through CLK with A4 and through A1 with A3, so Z is high from A1 falling to A4 rising

@@ -70,8 +70,8 @@ proc jog {x y gx} {
 set chain {
     0.27 0.68 1.00 CLK A1
     1.29 0.75 0.90 A1 A2
-    2.31 0.75 0.90 A2 A3
-    3.33 0.30 0.92 A3 A4
+    2.31 0.75 0.82 A2 A3
+    3.33 0.30 0.74 A3 A4
 }
 foreach {source wn wp in out} $chain {
     set g [expr {$source + 0.255}]

@@ -45,9 +45,9 @@ module PGEN_DE (CLK, P);
   always @(CLK)
     if (CLK === 1'b0 || CLK === 1'b1) begin
       if (level === 1'b0 && CLK === 1'b1)
-        fire(0.1809, 0.3090);
+        fire(0.1808, 0.3194);
       else if (level === 1'b1 && CLK === 1'b0)
-        fire(0.1248, 0.2520);
+        fire(0.1248, 0.2561);
       level = CLK;
     end
 
@@ -58,6 +58,6 @@ module PGEN_DE (CLK, P);
   assign P = unknown ? 1'bx : pulse;
 
   specify
-    (CLK => P) = (0.1809, 0.3090);
+    (CLK => P) = (0.1808, 0.3194);
   endspecify
 endmodule
