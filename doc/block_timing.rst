@@ -13,7 +13,7 @@ The two corners run separately. With both defined in one run, OpenSTA 3.1.0 took
 Setup and hold
 --------------
 
-The worst slacks of ``make timing`` on commit 8bb2935, from report_worst_slack:
+The worst slacks of ``make timing`` on commit 92dffa4, from report_worst_slack:
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Hold rule
 
 A pulsed latch holds only if its D cannot change while its own pulse is high. For every path into a P-clocked D, the least delay from the rise of the launching pulse must therefore exceed the longest capturing pulse plus the skew of the capturing generator after the launching one. block/hold_rule.tcl takes the paths of OpenSTA's hold report into every latch D (JSON), and for each D and capturing pulse clock it keeps the least data arrival. It then takes the rise and fall of the capturing pulse at the latch's P pin, and the rise of the launching pulse. The slack is the least delay less the pulse and the skew, which equals the least arrival less the fall of the capturing pulse. OpenSTA's JSON gives times to four significant digits, so figures near 4 ns, for the pulse after the falling edge, are rounded to 1 ps.
 
-With one INV_1 pair between consecutive bits, as first planned, the rule failed on the routed block by up to 12 ps at the typical corner and 23 ps at the slow corner. block/generate.tcl therefore puts two pairs between consecutive bits. The table gives, for each D, the capturing pulse with the smaller slack, from ``make timing`` on commit 8bb2935. The first bit of a chain is fed from its port and has no launching pulse.
+With one INV_1 pair between consecutive bits, as first planned, the rule failed on the routed block by up to 12 ps at the typical corner and 23 ps at the slow corner. block/generate.tcl therefore puts two pairs between consecutive bits. The table gives, for each D, the capturing pulse with the smaller slack, from ``make timing`` on commit 92dffa4. The first bit of a chain is fed from its port and has no launching pulse.
 
 .. list-table::
    :header-rows: 1
@@ -56,165 +56,165 @@ With one INV_1 pair between consecutive bits, as first planned, the rule failed 
    * - bit_cd_0
      - port d_cd
      -
-     - 127.4
+     - 139.4
      -
-     - 434.3
+     - 422.2
      -
-     - 217.3
+     - 235.3
      -
-     - 77.0
+     - 59.2
    * - bit_cd_1 to bit_cd_3
      - gen_cd_0
-     - 200.0 to 202.0
-     - 131.0 to 132.0
-     - 0.0 to 1.0
-     - 68.0 to 70.0
-     - 327.6 to 331.3
-     - 217.2 to 217.3
+     - 200.6 to 202.3
+     - 139.4 to 139.5
      - 0.3 to 1.0
-     - 110.1 to 113.0
+     - 60.6 to 61.8
+     - 327.9 to 330.5
+     - 235.3
+     - 0.3 to 1.0
+     - 92.3 to 94.2
    * - bit_cd_4
      - gen_cd_0
-     - 243.0
-     - 131.0
-     - -1.0
-     - 113.0
-     - 399.3
-     - 216.8
-     - -0.3
-     - 182.8
+     - 243.5
+     - 139.2
+     - -0.9
+     - 105.2
+     - 398.6
+     - 235.0
+     - -0.2
+     - 163.8
    * - bit_cd_5 to bit_cd_7
      - gen_cd_1
-     - 201.0 to 204.0
-     - 131.0 to 132.0
-     - 0.0 to 1.0
-     - 69.0 to 72.0
-     - 328.6 to 332.0
-     - 216.8 to 216.9
-     - 0.3 to 1.0
-     - 111.1 to 114.8
+     - 201.0 to 203.2
+     - 139.2
+     - 0.3 to 1.1
+     - 61.2 to 63.7
+     - 328.9 to 332.2
+     - 235.0 to 235.1
+     - 0.3 to 0.9
+     - 93.2 to 96.9
    * - bit_cd_8
      - gen_cd_1
-     - 252.0
-     - 130.0
+     - 252.2
+     - 138.5
      - 0.0
-     - 122.0
-     - 413.7
-     - 215.9
+     - 113.7
+     - 412.9
+     - 234.4
      - 1.2
-     - 196.6
+     - 177.3
    * - bit_cd_9 to bit_cd_11
      - gen_cd_2
-     - 202.0 to 205.0
-     - 130.0
-     - 0.0 to 1.0
-     - 71.0 to 74.0
-     - 330.4 to 335.5
-     - 215.8 to 215.9
+     - 201.9 to 205.0
+     - 138.5 to 138.6
      - 0.3 to 1.1
-     - 113.8 to 118.5
+     - 62.6 to 65.3
+     - 330.6 to 335.7
+     - 234.3 to 234.4
+     - 0.3 to 1.1
+     - 95.5 to 100.3
    * - bit_cd_12
      - gen_cd_2
-     - 234.0
-     - 131.0
-     - -5.0
-     - 108.0
-     - 383.3
-     - 217.3
+     - 234.3
+     - 139.4
+     - -5.2
+     - 100.1
+     - 383.6
+     - 235.3
      - -7.0
-     - 173.0
+     - 155.3
    * - bit_cd_13 to bit_cd_15
      - gen_cd_3
-     - 200.0 to 202.0
-     - 131.0 to 132.0
-     - 0.0 to 1.0
-     - 68.0 to 70.0
-     - 328.3 to 329.3
-     - 217.3
+     - 200.6 to 201.3
+     - 139.5
      - 0.3 to 1.0
-     - 110.4 to 111.1
+     - 60.5 to 61.5
+     - 327.6 to 329.0
+     - 235.3 to 235.4
+     - 0.3 to 1.0
+     - 91.6 to 93.3
    * - bit_ep_0
      - port d_ep
      -
-     - 126.0
+     - 138.5
      -
-     - 430.8
+     - 418.3
      -
-     - 216.1
+     - 234.5
      -
-     - 70.7
+     - 52.6
    * - bit_ep_1 to bit_ep_3
      - gen_ep_0
-     - 187.0 to 191.0
-     - 130.0 to 131.0
-     - 0.0 to 1.0
-     - 56.0 to 60.0
-     - 308.3 to 313.8
-     - 216.1
-     - 0.1 to 0.5
-     - 91.7 to 97.2
+     - 187.6 to 191.1
+     - 138.5
+     - 0.1 to 0.6
+     - 48.6 to 52.0
+     - 307.6 to 313.1
+     - 234.5 to 234.6
+     - 0.0 to 0.6
+     - 72.5 to 78.0
    * - bit_ep_4
      - gen_ep_0
-     - 239.0
-     - 129.0
+     - 238.3
+     - 137.1
      - 3.0
-     - 107.0
-     - 392.7
-     - 214.1
-     - 5.0
-     - 173.6
+     - 98.2
+     - 392.0
+     - 233.2
+     - 5.1
+     - 153.7
    * - bit_ep_5 to bit_ep_7
      - gen_ep_1
-     - 190.0 to 191.0
-     - 129.0
-     - 0.0 to 1.0
-     - 61.0 to 62.0
-     - 311.5 to 313.4
-     - 214.1
+     - 189.8 to 190.8
+     - 137.1
      - 0.1 to 0.2
-     - 97.3 to 99.2
+     - 52.6 to 53.6
+     - 311.8 to 313.7
+     - 233.2
+     - 0.1 to 0.2
+     - 78.5 to 80.3
    * - bit_ep_8
      - gen_ep_1
-     - 240.0
-     - 130.0
-     - -4.0
-     - 114.0
-     - 396.3
-     - 215.9
-     - -5.8
-     - 186.2
+     - 240.3
+     - 138.3
+     - -3.9
+     - 105.9
+     - 395.5
+     - 234.4
+     - -5.9
+     - 167.0
    * - bit_ep_9 to bit_ep_11
      - gen_ep_2
-     - 190.0 to 191.0
-     - 130.0
-     - 0.0
-     - 60.0 to 61.0
-     - 311.0 to 314.1
-     - 215.9
-     - 0.1
-     - 95.0 to 98.1
+     - 189.7 to 191.2
+     - 138.3
+     - 0.1 to 0.2
+     - 51.3 to 52.7
+     - 311.2 to 313.4
+     - 234.3 to 234.4
+     - 0.0 to 0.2
+     - 76.8 to 78.9
    * - bit_ep_12
      - gen_ep_2
-     - 237.0
-     - 131.0
+     - 237.1
+     - 138.8
      - -2.0
-     - 108.0
-     - 390.8
-     - 216.6
+     - 100.3
+     - 390.1
+     - 234.9
      - -2.8
-     - 177.0
+     - 158.0
    * - bit_ep_13 to bit_ep_15
      - gen_ep_3
-     - 189.0 to 190.0
-     - 130.0 to 131.0
-     - 0.0 to 1.0
-     - 58.0 to 59.0
-     - 309.5 to 311.6
-     - 216.6
-     - 0.1
-     - 92.8 to 94.9
+     - 188.8 to 190.2
+     - 138.8
+     - 0.1 to 0.2
+     - 49.9 to 51.2
+     - 309.7 to 311.9
+     - 234.8 to 234.9
+     - 0.0 to 0.2
+     - 74.8 to 76.9
 
-The least slack is 56.0 ps at the typical corner (bit_ep_2) and 70.7 ps at the slow corner (bit_ep_0, from its port). The least slack of a path from a latch at the slow corner is 91.7 ps. These are nominal figures. The rule of the plan also asks for three sigma of the combined mismatch of pulse width, generator delay, P to Q and the hold delay, which is not built yet and stands in signoff/pending (second review case 4).
+The least slack is 48.6 ps at the typical corner (bit_ep_2) and 52.6 ps at the slow corner (bit_ep_0, from its port). The least slack of a path from a latch at the slow corner is 72.5 ps. These are nominal figures. The rule of the plan also asks for three sigma of the combined mismatch of pulse width, generator delay, P to Q and the hold delay, which is not built yet and stands in signoff/pending (second review case 4).
 
 Open items
 ----------

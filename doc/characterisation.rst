@@ -73,7 +73,7 @@ Tables
      - CLK slew 0.02, 0.05, 0.1, 0.2, 0.3
      - 0.001 to the rated load in quarters
 
-The storage cells' Q has a max_capacitance of 0.03 pF, the largest load at which benches/q_load_capture.sh saw the generator's own pulse capture both values at both corners, and their tables end there. The Monte Carlo headroom below it comes with pulse_margin. PGEN_DE's rated load is four P pins of the storage cell with the larger P capacitance and 20 um of wire at the 0.173 fF/um of the OpenROAD platform's signal wires. It is 0.0300 pF at the typical and 0.0289 pF at the slow corner, and it is PGEN_DE's max_capacitance. CLK and P have a max_transition of 0.3 ns.
+The storage cells' Q has a max_capacitance of 0.03 pF, and their tables end there. At that load the capture bench (benches/capture.sp) loses no bit of either cell on the generator's own pulses at any crossing of 1.08 to 1.2 V and 25 to 125 C (sign-off run of commit 92dffa4). The Monte Carlo headroom below it comes with pulse_margin. PGEN_DE's rated load is four P pins of the storage cell with the larger P capacitance and 20 um of wire at the 0.173 fF/um of the OpenROAD platform's signal wires. It is 0.0300 pF at the typical and 0.0289 pF at the slow corner, and it is PGEN_DE's max_capacitance. CLK and P have a max_transition of 0.3 ns.
 
 An input pin's capacitance is the middle of the range of its charge over swing, from the supply of a 20 ps ramp, over every input edge of one sequence with the outputs at the first load. For the storage cells the sequence moves D with P low and high and P with D low and high.
 
@@ -133,7 +133,7 @@ Pulse generator
 
 PGEN_DE carries a rising_edge and a falling_edge arc from CLK to P, with cell_rise the delay to the rise of the pulse and cell_fall the delay to its end. "Liberty form of the pulse clocks" gives the reasons for this form. Each characterisation run checks that exactly one pulse follows each CLK edge.
 
-signoff does not simulate these tables again, since PGEN_DE's logic and arcs stand on the pgen_de bench. ``make pgen-check`` compares them after the sign-off run with what the bench printed for its generator driven by a 300 ps (10 to 90%) CLK edge, which is a 225 ps slew, at the last load of the table. A figure agrees within 5% or 5 ps. With the bench output of the pgen_de bench's own sign-off run (commit e3f4d8b) and the Liberty of commit 78a3452:
+signoff does not simulate these tables again, since PGEN_DE's logic and arcs stand on the pgen_de bench. ``make pgen-check`` compares them after the sign-off run with what the bench printed for its generator driven by a 300 ps (10 to 90%) CLK edge, which is a 225 ps slew, at the last load of the table. A figure agrees within 5% or 5 ps. With the bench output and the Liberty of the sign-off run of commit 92dffa4:
 
 .. list-table::
    :header-rows: 1
@@ -145,24 +145,24 @@ signoff does not simulate these tables again, since PGEN_DE's logic and arcs sta
      - slow, bench
    * - P rise after a rising CLK
      - 282.8
-     - 281.3
-     - 410.9
-     - 408.6
+     - 281.2
+     - 410.7
+     - 408.4
    * - width after a rising CLK
-     - 131.0
-     - 133.2
-     - 219.3
-     - 222.5
+     - 142.6
+     - 144.9
+     - 237.3
+     - 240.5
    * - P rise after a falling CLK
-     - 206.4
+     - 206.5
      - 204.8
      - 303.5
      - 300.9
    * - width after a falling CLK
-     - 146.0
-     - 148.3
-     - 225.7
-     - 229.9
+     - 150.4
+     - 152.8
+     - 233.2
+     - 237.3
 
 Figures
 -------

@@ -186,7 +186,7 @@ The cases below were raised by reading the plan and the specification, without s
      - rule and status
    * - 1
      - Q is the storage node, and the delay tables offer Q loads up to 150 fF, while minimum pulse width has no load axis and every bench uses FO14. A heavy Q load lets the keeper restore the old value after the pulse.
-     - Holds. benches/q_load_capture.sh runs the extracted netlists at both corners, with PGEN_DE driving four bits and 4 fF of wire and a capacitor on Q, storing 1 and then capturing 0 and 1 again. Both cells capture both values up to 30 fF at both corners. DFFCD_1 keeps its old 1 at 35 fF at the slow corner and at 40 fF at the typical one, DFFEPDCO_1 at 40 fF at both. FO14 of INV_1 is about 21 fF.
+     - Holds. benches/q_load_capture.sh runs the extracted netlists at both corners, with PGEN_DE driving four bits and 4 fF of wire and a capacitor on Q, storing 1 and then capturing 0 and 1 again, each 0 after a falling CLK edge. Both cells capture both values up to 30 fF at both corners. DFFCD_1 keeps its old 1 at 35 fF at the slow corner and at 40 fF at the typical one, DFFEPDCO_1 at 40 fF at both. The capture bench also writes 0s after rising CLK edges, at every crossing of 1.08 to 1.2 V and 25 to 125 C, and holds at 30 fF (issue 24 below).
      - Q's max_capacitance is set at or below the load at which the shortest generator pulse still captures both values at both corners, the delay tables end there, and minimum pulse width and pulse_margin are measured at that load. The Liberty states 0.03 pF and its tables end there. Not built yet: the Monte Carlo headroom and pulse_margin at that load (batch 2).
    * - 2
      - The hold of a falling D against the rising edge of P is measured with whatever pulse width characterisation used, while the block's generator may give a longer pulse, so OpenSTA reports a pass while the latch is still open. The 90% criterion also passes when D changes later and flips Q before P falls.
@@ -203,13 +203,13 @@ The cases below were raised by reading the plan and the specification, without s
    * - 5
      - The generators are proved with one INV_4 driving one CLK pin, while the block drives a whole chain's generators from one INV_4 pair, so CLK can be much slower than the pulse.
      - Does not hold for PGEN_DE as drawn, because a slower CLK edge widens its pulse instead of narrowing it. The pulse stays full swing up to a 400 ps CLK edge at the slow corner, but grows toward the 250 ps limit (table below).
-     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. The Liberty gives CLK a max_transition of 0.3 ns, and the pgen_de bench prints its widths with a 300 ps CLK edge, which pass at both corners (up to 229.9 ps at the slow corner). The first block gives every CLK pin its own INV_1, which with an ideal edge at the clock port gives 178.3 ps at the slow corner ("Routed block", Figures). Not built yet: the shuttle's INV_4 pairs from the clock pads (batch 2).
+     - The generators' CLK pins get a max_transition, the pgen and pulse_margin benches also run at that slew, and the block splits its clock buffers until every CLK pin meets it. The Liberty gives CLK a max_transition of 0.3 ns, and the pgen_de bench prints its widths with a 300 ps CLK edge, which pass at both corners (up to 240.5 ps at the slow corner). The first block gives every CLK pin its own INV_1, which with an ideal edge at the clock port gives 178.3 ps at the slow corner ("Routed block", Figures). Not built yet: the shuttle's INV_4 pairs from the clock pads (batch 2).
    * - 6
      - Capture margin under mismatch is sampled only for PGEN_DE with DFFCD4, while PGEN_SE drives the EP chain and the divider stages.
      - Not simulated, because PGEN_SE is batch 2.
      - The pulse_margin measurement, with the same limits and the make mc target, also runs for PGEN_SE driving four DFFEPDCO_1 and for PGEN_SE driving DFFCD_1. Not built yet: PGEN_SE (batch 2).
 
-Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff extract` writes, with 28.5 fF on P (four DFFCD_1 P pins and 20 um of wire). The rows marked INV_4 have CLK driven by four INV_1 in parallel, the others drive CLK straight from an ideal ramp with the given 10 to 90% time. The figures are those of the layout with cell Metal2 inside its band (finding 15). Before that redraw the same bench gave widths within 4.1 ps of these.
+Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff extract` writes, with 28.5 fF on P (four DFFCD_1 P pins and 20 um of wire). The rows marked INV_4 have CLK driven by four INV_1 in parallel, the others drive CLK straight from an ideal ramp with the given 10 to 90% time. The figures are those of commit 92dffa4.
 
 .. list-table::
    :header-rows: 1
@@ -221,39 +221,39 @@ Case 5 was measured by benches/pgen_de_extracted.sh on the netlist that `signoff
      - lower peak of the two pulses (VDD)
    * - typical
      - INV_4
-     - 123.9
-     - 125.2
-     - 0.96
+     - 136.3
+     - 130.2
+     - 0.982
    * - typical
      - 300 ps
-     - 131.4
-     - 146.2
-     - 0.98
+     - 142.9
+     - 150.7
+     - 0.996
    * - slow
      - INV_4
-     - 212.3
-     - 204.6
-     - 0.98
+     - 230.8
+     - 212.8
+     - 0.988
    * - slow
      - 100 ps
-     - 209.5
-     - 201.5
-     - 0.97
+     - 228.2
+     - 209.8
+     - 0.985
    * - slow
      - 200 ps
-     - 214.4
-     - 214.7
-     - 0.98
+     - 232.7
+     - 222.4
+     - 0.998
    * - slow
      - 300 ps
-     - 219.3
-     - 226.6
-     - 0.99
+     - 237.3
+     - 234.0
+     - 1.003
    * - slow
      - 400 ps
-     - 223.1
-     - 233.5
-     - 0.99
+     - 240.7
+     - 240.8
+     - 1.005
 
 Review of the change
 --------------------
@@ -283,7 +283,7 @@ Review of the change
      - A Q max_capacitance at the capture boundary leaves the generator's own pulse no margin, and margin_ps cannot show it. PGEN_DE's 205 ps pulse captured 0 in DFFCD_1 up to 34 fF and failed at 35 fF at the slow corner, while an ideal-pulse margin still read about +40 ps there.
      - Monte Carlo invariant hollow
      - max_capacitance is the largest load at which the pulse_margin rows hold, found with a pilot Monte Carlo run, and pulse_margin is measured at that load with a bisection pulse of the sample's own shape.
-     - the Liberty states 0.03 pF, the largest load captured in benches/q_load_capture.sh; not built yet: the pilot run, the pulse_margin rows and make mc (batch 2)
+     - the Liberty states 0.03 pF, at which the capture bench loses no bit at any crossing of the specification's span; not built yet: the pilot run, the pulse_margin rows and make mc (batch 2)
    * - 20
      - Separate generator runs for each edge, slew and stored value, and the PGEN_SE pairs, come to about 100 s a sample and corner, about 27 minutes on 2 cores.
      - CI time-out
@@ -342,3 +342,8 @@ Faults found in the built cells
      - bits lost
      - The keeper's NMOS half is 1.08 um long.
      - the precharge bench, rows epdco_precharge and epdco_precharge_mismatch
+   * - 24
+     - At 25 C a rounded pulse after a rising CLK edge lost a 0 after a 1 into 30 fF.
+     - bits lost
+     - Narrower A3 and A4 pull-ups in PGEN_DE widen both pulses.
+     - the capture bench, rows capture_cd and capture_ep

@@ -71,7 +71,7 @@ The block in block/ holds two 16-bit shift registers, one of DFFCD_1 and one of 
 | benches/schematic_stream.sp | the paper's set-up (inverter-driven D and CLK, FO14 load, PGEN_DE at 125 MHz) on the schematics, with the 16-cycle stream and the patterns 1010, 1111 and 0000 |
 | benches/stream_extracted.sh | the same deck on the netlists that `signoff extract` writes, at the typical or the slow corner |
 | benches/pgen_de_extracted.sh | PGEN_DE's pulse width, delay, peak and count per edge at 28.5 fF, and with slow CLK edges |
-| benches/q_load_capture.sh | whether the generator's own pulse captures both values at a range of Q loads |
+| benches/q_load_capture.sh | whether the generator's own pulse captures both values at a range of Q loads, at the two corners and with every 0 written after a falling CLK edge |
 
 The shell benches run after `make extract`, from the repository root, and write their decks and logs under build/.
 
