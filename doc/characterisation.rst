@@ -167,7 +167,7 @@ signoff does not simulate these tables again, since PGEN_DE's logic and arcs sta
 Figures
 -------
 
-The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P and D, beside sg13g2_dfrbp_1 with 20 ps on CLK and D, from ``tclsh char/summary.tcl LIBERTY CELL CLOCK 0.02 0.0255`` on the Liberty of commit 8bb2935 and on the kit's Liberty. A storage cell's P comes from PGEN_DE, whose CLK to P delay at its rated load adds 213 ps (typical) and 344 ps (slow) to P to Q (pgen_de bench, CLK from INV_4).
+The storage cells at a FO14 load (14 INV_1 inputs, 25.5 fF) and 20 ps slews on P and D, beside sg13g2_dfrbp_1 with 20 ps on CLK and D, from ``tclsh char/summary.tcl LIBERTY CELL CLOCK 0.02 0.0255`` on the Liberty of commit 8bb2935 and on the kit's Liberty. Setup, hold and minimum pulse width are characterised with 1 fF on Q, the tables' first load, and a heavier Q needs a wider pulse and an earlier rising D. A storage cell's P comes from PGEN_DE, whose CLK to P delay at its rated load adds 213 ps (typical) and 344 ps (slow) to P to Q (pgen_de bench, CLK from INV_4).
 
 .. list-table::
    :header-rows: 1

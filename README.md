@@ -14,6 +14,8 @@ Flick is a cell library for IHP SG13G2 with pulsed, low-clock-power flip-flops o
 
 Areas are the CELL.area_um2 figures of `signoff run signoff/flick.toml` on commit 8bb2935.
 
+The library is specified for 1.08 to 1.2 V and 25 to 125 C on typical and slow silicon, the span of the two corners of the locked specification.
+
 Every cell has VDD and VSS on its Metal1 rails. Cells are tapless, so TAP must be placed at both ends of every row and at most every 36 um between.
 
 ## Row
