@@ -156,18 +156,7 @@ proc main {here} {
     write_stream [file join $x_folder no_discharge.dat] [list $d [list 0.0 $vdd 300e-9 $vdd] $q] $vdd
 
     # the run stops at 200 ns, inside 0000
-    set cut {}
-    foreach trace [list $d $x $q] {
-        set kept {}
-        foreach {time value} $trace {
-            if {$time <= 200e-9} {
-                lappend kept $time $value
-            }
-        }
-        lappend kept 200e-9 [lindex $kept end]
-        lappend cut $kept
-    }
-    write_stream [file join $x_folder short/x_activity_cd.dat] $cut $vdd
+    write_stream [file join $x_folder short/x_activity_cd.dat] [cut_at [list $d $x $q] 200e-9] $vdd
     write_stream [file join $x_folder short/x_activity_ep.dat] [stream_traces $all ep $vdd] $vdd
 
     # one file of the pair missing
@@ -243,18 +232,7 @@ proc main {here} {
     write_waveform [file join $k_folder d_late capture.dat] {d cd ep} [list [linsert $late 0 0.0 0.0] $q $q] $vdd
 
     # the run stops at 130 ns, before the last bits are read
-    set cut {}
-    foreach trace [list $d $q $q] {
-        set kept {}
-        foreach {time value} $trace {
-            if {$time <= 130e-9} {
-                lappend kept $time $value
-            }
-        }
-        lappend kept 130e-9 [lindex $kept end]
-        lappend cut $kept
-    }
-    write_waveform [file join $k_folder short capture.dat] {d cd ep} $cut $vdd
+    write_waveform [file join $k_folder short capture.dat] {d cd ep} [cut_at [list $d $q $q] 130e-9] $vdd
 
     # precharge runs to 10 ns with a pulse from 1.01 to 1.21 ns at VDD/2; X falls in it and
     # climbs from its least level at 1.21 ns, so from 0 it passes 0.95 VDD 500 ps later
@@ -328,6 +306,22 @@ proc write_precharge {path vdd pulses x_least x_top q_top} {
         [expr {1.21e-9 + $climb}] [expr {$x_top * $vdd}] 10e-9 [expr {$x_top * $vdd}]]
     set q [list 0.0 0.0 1.1e-9 0.0 1.2e-9 [expr {$q_top * $vdd}] 10e-9 [expr {$q_top * $vdd}]]
     write_waveform $path {v(p) x v(q)} [list $p $x $q] $vdd
+}
+
+# traces that end at a time, each holding its last value there
+proc cut_at {traces stop} {
+    set result {}
+    foreach trace $traces {
+        set kept {}
+        foreach {time value} $trace {
+            if {$time <= $stop} {
+                lappend kept $time $value
+            }
+        }
+        lappend kept $stop [lindex $kept end]
+        lappend result $kept
+    }
+    return $result
 }
 
 # a trace with its value replaced by a level from start to stop, with 100 ps steps
