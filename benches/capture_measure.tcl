@@ -5,8 +5,8 @@ namespace eval capture {
     variable columns {time d cd ep v(vdd)}
     variable patterns [dict get $stream::decks benches/capture.sp]
 
-    # Q is read half a nanosecond before the next CLK edge
-    variable read_after 3.5e-9
+    # Q is read this long before the next CLK edge
+    variable read_before 0.5e-9
 }
 
 # the bits of the run after the settle bits, each with its capture edge
@@ -26,13 +26,13 @@ proc capture::expected {} {
 # bits that a column does not hold when it is read; D must be on the side of
 # each bit at its capture edge, or the run did not apply the stream
 proc capture::lost {rows column} {
-    variable read_after
+    variable read_before
     set vdd [lindex $rows 0 end]
     set half [expr {$vdd / 2.0}]
     set last [lindex $rows end 0]
     set count 0
     foreach {bit edge} [expected] {
-        set read [expr {$edge + $read_after}]
+        set read [expr {$edge + $stream::period - $read_before}]
         if {$read > $last} {
             error "the waveform ends at [format %.4e $last] s, before the bit read at [format %.4e $read] s"
         }
